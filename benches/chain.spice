@@ -1,0 +1,49 @@
+* ------------------------------------------------------------------------------
+* chain.spice  Whole LO into the PLL input model
+* ------------------------------------------------------------------------------
+.include ../spice/lo24.spice
+.include pll_input.spice
+
+.param band=0 vtune=1.25
+.param t_from=3n t_stop=6n
+
+* ==============================================================================
+* Supplies and inputs
+* ==============================================================================
+* The bench reference and the PLL input model have supplies of their own, so
+* vcc carries the LO alone.
+vcc     vcc     0  {vdd}
+vref    vrefsup 0  {vdd}
+iref    vrefsup iref 100u
+vpll    vccpll  0  {vdd}
+venable en_src  0  {vdd}
+renable en_src  enable 1k
+vband   band_src 0 {band*vdd}
+rband   band_src band 1k
+vtune   tune_src 0 {vtune}
+rtune   tune_src vt 1k
+
+* ==============================================================================
+* Device under test and load
+* ==============================================================================
+xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
+xpll vccpll 0 div_p div_n pll_input
+
+* Settled start: a 20 ps kick puts about 40 fC on each side of the tank, so
+* the oscillation starts near its amplitude instead of growing from noise
+ikick_p xlo.tank_p 0 pwl(0 0 5p 2m 20p 2m 25p 0)
+ikick_n 0 xlo.tank_n pwl(0 0 5p 2m 20p 2m 25p 0)
+
+.options method=gear maxord=2
+
+.meas tran icc avg i(vcc) from={t_from} to={t_stop}
+.meas tran power_mw param='-icc*vdd*1e3'
+
+* ngspice -b runs the control block before any .tran card and then the card
+* as well, so the one analysis is started from the control block
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 6n
+wrdata chain.txt v(vco_p) v(vco_n) v(div_p) v(div_n)
+.endc

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# chain_post.py  Ratio and swings of the whole-LO chain run
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from lo24 import measure                      # noqa: E402
+from lo24.waves import WaveformError, read_wrdata  # noqa: E402
+
+WINDOW = 3e-9
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        waves = read_wrdata(folder / "chain.txt")
+        start = waves.time[-1] - WINDOW
+        vco = waves.diff("v(vco_p)", "v(vco_n)")
+        div = waves.diff("v(div_p)", "v(div_n)")
+        ratio = measure.ratio(waves.time, vco, div, start=start)
+        exact = measure.divides(waves.time, vco, div, 4, start=start)
+        swing = measure.swing_pp(waves.time, div, start=start)
+        vco_swing = measure.swing_pp(waves.time, vco, start=start)
+        f_vco = measure.frequency(waves.time, vco, start=start)
+    except (WaveformError, measure.MeasureError) as error:
+        sys.exit(f"chain_post: {error}")
+
+    print(f"f_vco_ghz = {f_vco / 1e9:.5f}")
+    print(f"ratio = {ratio:.5f}")
+    print(f"every_cycle_by_4 = {int(exact)}")
+    print(f"swing_mv = {swing * 1e3:.1f}")
+    print(f"vco_swing_min_mv = {vco_swing * 1e3:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+* ------------------------------------------------------------------------------
+* mc_divider.spice  Divider chain at 24.6 GHz, one mismatch sample
+* ------------------------------------------------------------------------------
+.param drive_ohm = 25
+.param drive_vpp = 0.5
+
+.include ../spice/lo24_div1.spice
+.include ../spice/lo24_div2.spice
+.include pll_input.spice
+
+.param f_in   = 24.6e9
+.param v_in   = {vdd - 0.9}
+
+* ==============================================================================
+* Supplies and controls
+* ==============================================================================
+vcc     vcc      0  {vdd}
+vref    vrefsup  0  {vdd}
+iref    vrefsup  iref  100u
+ven     en_src   0  {vdd}
+ren     en_src   en    1k
+venb    enb_src  0  0
+renb    enb_src  enb   1k
+
+* ==============================================================================
+* Drive
+* ==============================================================================
+* A sine through the buffer's output impedance, at the buffer's output level.
+* The 20 fF per side is the vco_p and vco_n wire that the buffer also drives.
+vin_p   src_p  0  dc {v_in}  sin({v_in}  {drive_vpp / 4}  {f_in}  0  0    0)
+vin_n   src_n  0  dc {v_in}  sin({v_in}  {drive_vpp / 4}  {f_in}  0  0  180)
+rin_p   src_p  in_p  {drive_ohm}
+rin_n   src_n  in_n  {drive_ohm}
+cwire_p in_p   0  20f
+cwire_n in_n   0  20f
+
+* ==============================================================================
+* Divider chain and load
+* ==============================================================================
+xbias   vcc 0 en enb iref vbn vg vrep1 vrep2           lo24_bias
+xdiv1   vcc 0 en enb vrep1 in_p  in_n  mid_p mid_n     lo24_div1
+xdiv2   vcc 0 en enb vrep2 mid_p mid_n out_p out_n     lo24_div2
+xdrv    vcc 0 en enb vbn   out_p out_n div_p div_n     lo24_driver
+xpll    vcc 0 div_p div_n                              pll_input
+
+* routing between the blocks, as in lo24_wires
+cwire_mid_p  mid_p  0  8f
+cwire_mid_n  mid_n  0  8f
+cwire_out_p  out_p  0  8f
+cwire_out_n  out_n  0  8f
+
+* Settled start: both slaves begin in one state, so the run does not wait
+* for noise to tip a balanced latch
+.ic v(xdiv1.sq_p)={vdd} v(xdiv1.sq_n)={vdd - 0.3}
+.ic v(xdiv2.sq_p)={vdd} v(xdiv2.sq_n)={vdd - 0.3}
+
+.options method=gear maxord=2
+
+* ngspice -b runs the control block before any .tran card and then the card
+* as well, so the one analysis is started from the control block
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.5p 5n 0 1p
+wrdata mc_divider.txt v(in_p) v(in_n) v(div_p) v(div_n)
+.endc
+
+.end

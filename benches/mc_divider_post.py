@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# mc_divider_post.py  Divide-by-four check of one mismatch sample
+# ------------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lo24.measure import MeasureError, crossings, edges_per_cycle, frequency, swing_pp  # noqa: E402
+from lo24.waves import WaveformError, read_wrdata  # noqa: E402
+
+MODULUS = 4
+RATIO_TOLERANCE = 0.0025
+MIN_SWING = 0.300
+SETTLE = 2e-9
+
+
+def fail(message):
+    print(f"mc_divider_post: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+# ==============================================================================
+# Waveforms
+# ==============================================================================
+
+def load(folder):
+    waves = read_wrdata(folder / "mc_divider.txt")
+    time = waves.time
+    clock = waves.diff("v(in_p)", "v(in_n)")
+    divided = waves.diff("v(div_p)", "v(div_n)")
+    if time[-1] - time[0] < 2 * SETTLE:
+        raise WaveformError(f"run covers {(time[-1] - time[0]) * 1e9:.2f} ns, too short to judge")
+    return time, clock, divided
+
+
+# ==============================================================================
+# Judgement
+# ==============================================================================
+# A divided output that is flat or has no whole cycle is a sample that fails,
+# not a broken run, so only the clock must be readable here.
+
+def judge(time, clock, divided):
+    start = time[0] + SETTLE
+    try:
+        clock_hz = frequency(time, clock, start=start)
+    except MeasureError as error:
+        raise WaveformError(f"clock input is not usable: {error}") from error
+
+    try:
+        counts = edges_per_cycle(time, clock, divided, start=start)
+        divided_hz = frequency(time, divided, start=start)
+        swing = swing_pp(time, divided, start=start)
+    except MeasureError:
+        window = divided[time >= start]
+        return 0, float(window.max() - window.min()), 0.0
+
+    ratio = clock_hz / divided_hz
+    expected = (time[-1] - start) * clock_hz / MODULUS
+    present = len(crossings(time, divided, start=start))
+    every_cycle = len(counts) >= 2 and all(count == MODULUS for count in counts) and present >= int(expected) - 1
+    exact = abs(ratio / MODULUS - 1) <= RATIO_TOLERANCE
+    divides = int(every_cycle and exact and swing >= MIN_SWING)
+    return divides, swing, ratio
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        time, clock, divided = load(folder)
+        divides, swing, ratio = judge(time, clock, divided)
+    except WaveformError as error:
+        fail(str(error))
+    print(f"divides = {divides}")
+    print(f"swing_mv = {swing * 1e3:.1f}")
+    print(f"ratio = {ratio:.4f}")
+
+
+if __name__ == "__main__":
+    main()

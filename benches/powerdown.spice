@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* powerdown.spice  Supply current of the whole LO with enable low
+* ------------------------------------------------------------------------------
+.include ../spice/lo24.spice
+.include pll_input.spice
+
+.param band=0 vtune=2.0
+
+* ==============================================================================
+* Supplies and inputs
+* ==============================================================================
+* The bench reference has a supply of its own, so vcc carries the LO alone.
+* The PLL input model sits on a third supply, since it is not part of the LO.
+vcc     vcc      0 {vdd}
+vref    vrefsup  0 {vdd}
+iref    vrefsup  iref 100u
+vpll    vccpll   0 {vdd}
+venable en_src   0 0
+renable en_src   enable 1k
+vband   band_src 0 {band*vdd}
+rband   band_src band 1k
+vtune   tune_src 0 {vtune}
+rtune   tune_src vt 1k
+
+* ==============================================================================
+* Device under test and load
+* ==============================================================================
+xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
+xpll vccpll 0 div_p div_n pll_input
+
+* Current from a transient, since a failed operating point would pass silently
+.options method=gear maxord=2
+.tran 10p 20n
+.meas tran icc avg i(vcc) from=10n to=20n
+.meas tran idd_ua param='-icc*1e6'

@@ -1,0 +1,71 @@
+* ------------------------------------------------------------------------------
+* startup.spice  Wake-up of the whole LO from a 1 mV tank seed
+* ------------------------------------------------------------------------------
+.include ../spice/lo24.spice
+.include pll_input.spice
+
+.param band=0 vtune=1.25
+.param t_enable=0.3n
+.param en_start=0 seed=1 kick=0
+
+* Seed charge per side for 1 mV across the tank: half a millivolt on the
+* capacitance of one side at the operating frequency
+.param c_side=0.35p
+.param seed_amps={seed*0.5m*c_side/10p}
+
+* ==============================================================================
+* Supplies and inputs
+* ==============================================================================
+* The bench reference and the PLL input model have supplies of their own, so
+* vcc carries the LO alone.
+vcc     vcc      0 {vdd}
+vref    vrefsup  0 {vdd}
+iref    vrefsup  iref 100u
+vpll    vccpll   0 {vdd}
+venable en_src   0 pwl(0 {en_start*vdd} {t_enable} {en_start*vdd} {t_enable+50p} {vdd})
+renable en_src   enable 1k
+vband   band_src 0 {band*vdd}
+rband   band_src band 1k
+vtune   tune_src 0 {vtune}
+rtune   tune_src vt 1k
+
+* ==============================================================================
+* Device under test and load
+* ==============================================================================
+xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
+xpll vccpll 0 div_p div_n pll_input
+
+* Tank seed at the enable edge, or a large kick for the settled reference run
+iseed_p xlo.tank_p 0 pwl(0 0 {t_enable} 0 {t_enable+1p} {seed_amps+kick} {t_enable+10p} {seed_amps+kick} {t_enable+11p} 0)
+iseed_n 0 xlo.tank_n pwl(0 0 {t_enable} 0 {t_enable+1p} {seed_amps+kick} {t_enable+10p} {seed_amps+kick} {t_enable+11p} 0)
+
+.options method=gear maxord=2
+
+* ngspice -b runs the control block before any .tran card and then the card
+* as well, so the one analysis is started from the control block
+.control
+set wr_singlescale
+set wr_vecnames
+
+* settled reference: enabled from the start and kicked
+alterparam en_start=1
+alterparam kick=4m
+reset
+tran 1p 6n
+wrdata reference.txt v(vco_p) v(vco_n) v(div_p) v(div_n)
+destroy all
+
+* wake-up with +1 mV and with -1 mV
+alterparam en_start=0
+alterparam kick=0
+alterparam seed=1
+reset
+tran 1p 45n
+wrdata plus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
+destroy all
+
+alterparam seed=-1
+reset
+tran 1p 45n
+wrdata minus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
+.endc

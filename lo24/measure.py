@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------------------
+# measure.py  Frequency, ratio, swing and settling of bench waveforms
+# ------------------------------------------------------------------------------
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ==============================================================================
+# Edges and cycles
+# ==============================================================================
+
+def _window(time, value, start=None, stop=None):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.ndim != 1:
+        raise MeasureError("time and value differ in shape")
+    if len(time) < 3 or not np.all(np.isfinite(value)) or not np.all(np.isfinite(time)):
+        raise MeasureError("waveform is too short or holds a value that is not finite")
+    keep = np.ones(len(time), bool)
+    if start is not None:
+        keep &= time >= start
+    if stop is not None:
+        keep &= time <= stop
+    if keep.sum() < 3:
+        raise MeasureError(f"no samples between {start} and {stop}")
+    return time[keep], value[keep]
+
+
+def crossings(time, value, edge="rise", level=None, hysteresis=0.1, start=None, stop=None, band=None):
+    """Interpolated times at which value crosses level on the given edge.
+
+    A crossing counts only after the signal has been beyond the far side of a
+    band around level (hysteresis x peak-to-peak, or band in volts), so ripple
+    on a slow edge is not taken for a cycle.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge is rise or fall, not {edge}")
+    time, value = _window(time, value, start, stop)
+    if edge == "fall":
+        value = -value
+        level = None if level is None else -level
+    high, low = value.max(), value.min()
+    if high - low <= 0:
+        raise MeasureError("waveform is flat")
+    if level is None:
+        level = (high + low) / 2
+    if band is None:
+        band = hysteresis * (high - low)
+    armed = value[0] < level - band
+    found = []
+    for index in range(1, len(value)):
+        if value[index] < level - band:
+            armed = True
+        elif armed and value[index - 1] < level <= value[index]:
+            share = (level - value[index - 1]) / (value[index] - value[index - 1])
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(found)
+
+
+def frequency(time, value, start=None, stop=None, edge="rise"):
+    """Mean frequency over the whole cycles in the window."""
+    edges = crossings(time, value, edge, start=start, stop=stop)
+    if len(edges) < 3:
+        raise MeasureError(f"only {len(edges)} {edge} edges in the window, two whole cycles are needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def cycle_swings(time, value, start=None, stop=None):
+    """Peak-to-peak value of each whole cycle, rising edge to rising edge."""
+    time_w, value_w = _window(time, value, start, stop)
+    edges = crossings(time_w, value_w)
+    if len(edges) < 2:
+        raise MeasureError("no whole cycle in the window")
+    swings = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = value_w[(time_w >= first) & (time_w <= last)]
+        if len(inside) < 2:
+            raise MeasureError("a cycle holds fewer than two samples; save with a finer step")
+        swings.append(inside.max() - inside.min())
+    return np.array(swings)
+
+
+def swing_pp(time, value, start=None, stop=None):
+    """Smallest peak-to-peak value of any whole cycle in the window."""
+    return float(cycle_swings(time, value, start, stop).min())
+
+
+# ==============================================================================
+# Division
+# ==============================================================================
+
+def edges_per_cycle(time, fast, slow, start=None, stop=None):
+    """Rising edges of fast counted in each whole cycle of slow."""
+    slow_edges = crossings(time, slow, start=start, stop=stop)
+    fast_edges = crossings(time, fast, start=start, stop=stop)
+    if len(slow_edges) < 2:
+        raise MeasureError("the divided signal has no whole cycle in the window")
+    return np.array([np.count_nonzero((fast_edges >= first) & (fast_edges < last))
+                     for first, last in zip(slow_edges[:-1], slow_edges[1:])])
+
+
+def ratio(time, fast, slow, start=None, stop=None):
+    """Frequency of fast over frequency of slow, each over its whole cycles."""
+    return frequency(time, fast, start, stop) / frequency(time, slow, start, stop)
+
+
+def divides(time, fast, slow, modulus, start=None, stop=None):
+    """True where every whole cycle of slow holds exactly modulus edges of fast."""
+    counts = edges_per_cycle(time, fast, slow, start, stop)
+    return bool(len(counts) >= 2 and np.all(counts == modulus))
+
+
+# ==============================================================================
+# Settling and phase
+# ==============================================================================
+
+def settle_time(time, value, target_hz, rel_tol, min_pp, start=0.0, window=1):
+    """Time from start after which every cycle has the target frequency and swing.
+
+    The frequency of a cycle is taken over it and the next window - 1 cycles,
+    which keeps the step's timing noise out of a tight tolerance. Returns None
+    when the last cycles still miss, so the caller can report a run that
+    never settled.
+    """
+    time, value = _window(time, value, start, None)
+    edges = crossings(time, value, band=min_pp / 4)
+    if len(edges) < window + 2:
+        return None
+    good = []
+    for index in range(len(edges) - window):
+        first, last = edges[index], edges[index + 1]
+        inside = value[(time >= first) & (time <= last)]
+        hertz = window / (edges[index + window] - first)
+        good.append(abs(hertz / target_hz - 1) <= rel_tol and len(inside) >= 2 and inside.max() - inside.min() >= min_pp)
+    if not good[-1]:
+        return None
+    bad = [index for index, ok in enumerate(good) if not ok]
+    first_good = bad[-1] + 1 if bad else 0
+    return float(edges[first_good] - start)
+
+
+def phase_deg(time, value, frequency_hz, reference):
+    """Phase of the first rising edge after reference, in degrees from 0 to 360."""
+    edges = crossings(time, value, start=reference)
+    if len(edges) == 0:
+        raise MeasureError("no rising edge after the reference time")
+    return float(((edges[0] - reference) * frequency_hz * 360.0) % 360.0)
+
+
+def phase_apart_deg(first, second):
+    """Distance between two phases in degrees, 0 to 180."""
+    gap = abs(first - second) % 360.0
+    return min(gap, 360.0 - gap)
+
+
+# ==============================================================================
+# Tuning figures
+# ==============================================================================
+
+def tuning_figures(points):
+    """Coverage and overlap from {(band, vtune): hertz}.
+
+    Band 0 is the lower range. Both ends of each range must be present.
+    """
+    bands = {0: [], 1: []}
+    for (band, _), hertz in points.items():
+        if band not in bands or not np.isfinite(hertz) or hertz <= 0:
+            raise MeasureError(f"bad tuning point band {band}: {hertz}")
+        bands[band].append(hertz)
+    if any(len(found) < 2 for found in bands.values()):
+        raise MeasureError("each band needs both ends of its range")
+    everything = bands[0] + bands[1]
+    return {"f_low": min(everything), "f_high": max(everything),
+            "overlap": max(bands[0]) - min(bands[1])}

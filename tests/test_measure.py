@@ -1,0 +1,155 @@
+# ------------------------------------------------------------------------------
+# test_measure.py  Measurement code against sines of known answer
+# ------------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lo24 import measure
+from lo24.measure import MeasureError
+from lo24.waves import WaveformError, read_wrdata
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP = 0.5e-12
+
+
+def sine(hertz, amplitude=0.5, length=2e-9, phase=0.0, step=STEP):
+    time = np.arange(0, length, step)
+    return time, amplitude * np.sin(2 * np.pi * hertz * time + phase)
+
+
+# ==============================================================================
+# Frequency and ratio
+# ==============================================================================
+
+def test_frequency_of_known_sine():
+    time, value = sine(24.125e9)
+    assert measure.frequency(time, value) == pytest.approx(24.125e9, rel=1e-4)
+
+
+def test_halved_frequency_is_seen():
+    time, fast = sine(24e9)
+    _, slow = sine(12e9, phase=-0.5)
+    assert measure.ratio(time, fast, slow) == pytest.approx(2.0, rel=1e-3)
+    assert not measure.divides(time, fast, slow, 4)
+    _, quarter = sine(6e9, phase=-0.5)
+    assert measure.divides(time, fast, quarter, 4)
+
+
+def test_missing_cycle_breaks_division():
+    time, fast = sine(24e9)
+    _, slow = sine(6e9, phase=-0.5)
+    fast = np.where((time > 0.9e-9) & (time < 0.95e-9), -0.5, fast)
+    assert not measure.divides(time, fast, slow, 4)
+
+
+def test_swapped_edge_changes_phase_by_half_cycle():
+    time, value = sine(6e9)
+    rising = measure.crossings(time, value, "rise")
+    falling = measure.crossings(time, value, "fall")
+    assert rising[0] == pytest.approx(1 / 6e9, rel=1e-3)
+    assert falling[0] == pytest.approx(0.5 / 6e9, rel=1e-3)
+    straight = measure.phase_deg(time, value, 6e9, 0.1e-9)
+    swapped = measure.phase_deg(time, -value, 6e9, 0.1e-9)
+    assert measure.phase_apart_deg(straight, swapped) == pytest.approx(180, abs=1)
+
+
+def test_flat_and_short_inputs_fail():
+    time = np.arange(0, 1e-9, STEP)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, np.zeros_like(time))
+    with pytest.raises(MeasureError):
+        measure.frequency(time[:2], time[:2])
+    bad = np.sin(2 * np.pi * 6e9 * time)
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.frequency(time, bad)
+
+
+def test_too_few_cycles_fail():
+    time, value = sine(1e9, length=1.5e-9)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, value)
+
+
+# ==============================================================================
+# Swing and worst values
+# ==============================================================================
+
+@pytest.mark.parametrize("order", [(0.2, 0.5), (0.5, 0.2)])
+def test_smallest_swing_in_either_order(order):
+    first, second = order
+    time, unit = sine(6e9, amplitude=1.0, length=2e-9)
+    envelope = np.where(time < 1e-9, first, second)
+    swing = measure.swing_pp(time, unit * envelope)
+    assert swing == pytest.approx(2 * min(order), rel=0.02)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_tuning_figures_in_either_order(swap):
+    points = {(0, 0.5): 22.8e9, (0, 2.0): 24.4e9, (1, 0.5): 24.1e9, (1, 2.0): 25.5e9}
+    items = list(points.items())
+    if swap:
+        items.reverse()
+    figures = measure.tuning_figures(dict(items))
+    assert figures["f_low"] == 22.8e9
+    assert figures["f_high"] == 25.5e9
+    assert figures["overlap"] == pytest.approx(0.3e9)
+
+
+def test_tuning_figures_need_both_ends():
+    with pytest.raises(MeasureError):
+        measure.tuning_figures({(0, 0.5): 22.8e9, (1, 0.5): 24.1e9, (1, 2.0): 25.5e9})
+
+
+# ==============================================================================
+# Settling
+# ==============================================================================
+
+def test_settle_time_of_growing_sine():
+    time, unit = sine(6e9, amplitude=1.0, length=20e-9)
+    grown = unit * np.clip((time - 2e-9) / 8e-9, 0, 1)
+    settled = measure.settle_time(time, grown, 6e9, 0.01, 0.3)
+    assert settled is not None
+    # 0.3 V pp is reached when the envelope passes 0.15, at 3.2 ns
+    assert 3.0e-9 < settled < 3.6e-9
+
+
+def test_settle_time_rejects_wrong_frequency():
+    time, value = sine(3e9, length=10e-9)
+    assert measure.settle_time(time, value, 6e9, 0.01, 0.3) is None
+
+
+# ==============================================================================
+# Waveform files
+# ==============================================================================
+
+@pytest.mark.parametrize("name", ["divide4_named.txt", "divide4_paired.txt"])
+def test_read_divider_file(name):
+    names = None if "named" in name else ["v(clk)", "v(out)"]
+    waves = read_wrdata(CASES / name, names)
+    assert measure.ratio(waves.time, waves["v(clk)"], waves["v(out)"]) == pytest.approx(4.0, rel=1e-3)
+    assert measure.divides(waves.time, waves["v(clk)"], waves["v(out)"], 4)
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "header_only.txt", "garbled.txt", "absent.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(WaveformError):
+        read_wrdata(CASES / name)
+
+
+def test_unknown_vector_fails():
+    waves = read_wrdata(CASES / "divide4_named.txt")
+    with pytest.raises(WaveformError):
+        waves["v(nothing)"]
+
+
+def test_settle_window_catches_small_frequency_error():
+    time, value = sine(6e9, length=20e-9)
+    # A 0.2% error lasting until 12 ns, as a 50 mV residue on the tuning node would give
+    drift = np.where(time < 12e-9, 1.002, 1.0)
+    phase = 2 * np.pi * np.cumsum(6e9 * drift) * STEP
+    late = 0.5 * np.sin(phase)
+    settled = measure.settle_time(time, late, 6e9, 0.001, 0.3, window=8)
+    assert settled is not None and 10.5e-9 < settled < 12.2e-9
