@@ -36,8 +36,7 @@ ikick_n 0 xlo.tank_n pwl(0 0 5p 2m 20p 2m 25p 0)
 
 .options method=gear maxord=2
 
-.meas tran icc avg i(vcc) from={t_from} to={t_stop}
-.meas tran power_mw param='-icc*vdd*1e3'
+.meas tran power_mw avg par('-i(vcc)*vdd*1e3') from={t_from} to={t_stop}
 
 * ngspice -b runs the control block before any .tran card and then the card
 * as well, so the one analysis is started from the control block

@@ -7,6 +7,7 @@
 # operating point, the carrier from a transient, and Leeson's formula.
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -59,10 +60,8 @@ NOISE = """
 itest xlo.tank_p xlo.tank_n dc 0 ac 1
 .control
 noise v(xlo.tank_p, xlo.tank_n) itest lin 1 {f0} {f0}
-setplot noise1
 print inoise_spectrum
 noise v({vsd}, {vg}) vtune lin 1 {offset} {offset}
-setplot noise3
 print onoise_spectrum
 .endc
 .end
@@ -77,9 +76,18 @@ def ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "rror" in done.stdout + done.stderr and "Error" in done.stdout + done.stderr:
+    if done.returncode != 0 or re.search(r"(?m)^\s*Error", done.stdout + done.stderr):
         fail(f"ngspice failed in {name}; see {name}.log")
     return done.stdout
+
+
+def tank_inductance():
+    """Differential inductance of the lumped tank model, the sum of its halves."""
+    text = (ROOT / "spice/lo24_ind.spice").read_text()
+    halves = re.findall(r"(?im)^l\w*\s+\S+\s+\S+\s+([\d.]+)p\s*$", text)
+    if len(halves) != 2:
+        fail("spice/lo24_ind.spice does not hold two inductor halves in pH")
+    return sum(float(value) for value in halves) * 1e-12
 
 
 def printed(text, name):
@@ -144,7 +152,7 @@ def main():
 
     # Leeson: tank resistance from the tank Q, noise factor from the current
     # noise that .noise refers to the tank, carrier power from the amplitude
-    inductance = float(environment.get("SIGNOFF_L_TANK", "250e-12"))
+    inductance = tank_inductance()
     r_parallel = TANK_Q * 2 * math.pi * f_new * inductance
     temperature = float(environment.get("SIGNOFF_TEMP", "27")) + 273.15
     noise_factor = current_density ** 2 * r_parallel / (4 * BOLTZMANN * temperature)

@@ -9,9 +9,9 @@
 .param en_start=0 seed=1 kick=0
 
 * Seed charge per side for 1 mV across the tank: half a millivolt on the
-* capacitance of one side at the operating frequency
+* 0.35 pF of one side, delivered in 2 ps, well inside a quarter period
 .param c_side=0.35p
-.param seed_amps={seed*0.5m*c_side/10p}
+.param seed_amps={seed*0.5m*c_side/2p}
 
 * ==============================================================================
 * Supplies and inputs
@@ -36,8 +36,8 @@ xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
 xpll vccpll 0 div_p div_n pll_input
 
 * Tank seed at the enable edge, or a large kick for the settled reference run
-iseed_p xlo.tank_p 0 pwl(0 0 {t_enable} 0 {t_enable+1p} {seed_amps+kick} {t_enable+10p} {seed_amps+kick} {t_enable+11p} 0)
-iseed_n 0 xlo.tank_n pwl(0 0 {t_enable} 0 {t_enable+1p} {seed_amps+kick} {t_enable+10p} {seed_amps+kick} {t_enable+11p} 0)
+iseed_p xlo.tank_p 0 pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps+kick} {t_enable+2p} {seed_amps+kick} {t_enable+2.5p} 0)
+iseed_n 0 xlo.tank_n pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps+kick} {t_enable+2p} {seed_amps+kick} {t_enable+2.5p} 0)
 
 .options method=gear maxord=2
 
@@ -49,7 +49,7 @@ set wr_vecnames
 
 * settled reference: enabled from the start and kicked
 alterparam en_start=1
-alterparam kick=4m
+alterparam kick=20m
 reset
 tran 1p 6n
 wrdata reference.txt v(vco_p) v(vco_n) v(div_p) v(div_n)
@@ -60,12 +60,13 @@ alterparam en_start=0
 alterparam kick=0
 alterparam seed=1
 reset
-tran 1p 45n
+tran 1p 42n
 wrdata plus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
 destroy all
 
+* The opposite seed only has to show its phase, so it runs a shorter time
 alterparam seed=-1
 reset
-tran 1p 45n
+tran 1p 12n
 wrdata minus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
 .endc

@@ -15,6 +15,7 @@ from lo24.waves import WaveformError, read_wrdata  # noqa: E402
 
 T_ENABLE = 0.3e-9
 WINDOW = 3e-9
+T_PHASE = 10e-9
 
 # Settled means the divided frequency within 0.1% of the separately settled
 # run, over 8 divided cycles, and every cycle at 90% of its settled swing
@@ -33,31 +34,31 @@ def main():
         f_div = measure.frequency(reference.time, ref_div, start=start)
         full_swing = max(SWING_FLOOR, SWING_SHARE * measure.swing_pp(reference.time, ref_div, start=start))
 
-        settle, phases, seeds = {}, {}, {}
+        # Settling from the +1 mV run, which lasts past the limit; the
+        # phase of both runs at one instant, to show that the seed sets it
+        phases, seeds = {}, {}
         for name in ("plus", "minus"):
             waves = read_wrdata(folder / f"{name}.txt")
-            div = waves.diff("v(div_p)", "v(div_n)")
             tank = waves.diff("v(xlo.tank_p)", "v(xlo.tank_n)")
-            settle[name] = measure.settle_time(waves.time, div, f_div, REL_TOL, full_swing, start=T_ENABLE, window=CYCLES)
-            late = waves.time[-1] - 2e-9
-            f_tank = measure.frequency(waves.time, tank, start=late - 2e-9)
-            phases[name] = measure.phase_deg(waves.time, tank, f_tank, late)
-            just_after = (waves.time > T_ENABLE + 12e-12) & (waves.time < T_ENABLE + 40e-12)
-            seeds[name] = float(np.mean(tank[just_after])) * 1e3
+            if name == "plus":
+                div = waves.diff("v(div_p)", "v(div_n)")
+                settle = measure.settle_time(waves.time, div, f_div, REL_TOL, full_swing, start=T_ENABLE, window=CYCLES)
+            f_tank = measure.frequency(waves.time, tank, start=T_PHASE - 1e-9, stop=T_PHASE)
+            phases[name] = measure.phase_deg(waves.time, tank, f_tank, T_PHASE)
+            just_after = (waves.time > T_ENABLE) & (waves.time < T_ENABLE + 45e-12)
+            seeds[name] = float(tank[just_after][np.argmax(np.abs(tank[just_after]))]) * 1e3
     except (WaveformError, measure.MeasureError) as error:
         sys.exit(f"startup_post: {error}")
 
     print(f"f_div_settled_ghz = {f_div / 1e9:.5f}")
     print(f"full_swing_mv = {full_swing * 1e3:.1f}")
     for name in ("plus", "minus"):
-        value = settle[name]
-        print(f"settle_{name}_ns = {value * 1e9:.3f}" if value is not None else f"settle_{name}_ns = nan")
         print(f"seed_{name}_mv = {seeds[name]:.3f}")
-    if None in settle.values():
-        print("# a wake-up run had not settled by its end")
+    if settle is None:
+        print("# the wake-up run had not settled by its end")
         print("settle_ns = nan")
     else:
-        print(f"settle_ns = {max(settle.values()) * 1e9:.3f}")
+        print(f"settle_ns = {settle * 1e9:.3f}")
     apart = measure.phase_apart_deg(phases["plus"], phases["minus"])
     print(f"vco_phase_apart_deg = {apart:.1f}")
     print(f"phases_opposite = {int(apart > 150)}")

@@ -36,13 +36,11 @@ xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 vbn vrep1 vrep2 lo24_wires
 * would instead force 0.24 A through the inductor's series resistance.
 iseed   tank_n   tank_p pwl(0 16m 2p 0)
 
-.options method=gear
-
 * ==============================================================================
 * Four range ends
 * ==============================================================================
-* The trapezoidal rule and a long step both pull an LC frequency down, so the
-* step is held at 0.5 ps.
+* At a 0.5 ps step the trapezoidal rule pulls the tank frequency down by 0.05%
+* and Gear integration by 0.22%, so the runs keep the trapezoidal rule.
 .control
 set wr_singlescale
 set wr_vecnames

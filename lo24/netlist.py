@@ -42,23 +42,27 @@ def _logical_lines(path, seen=()):
 
 
 def read_subcircuits(paths):
-    """{name: (ports, [(instance, nodes, model)])} from SPICE files; first definition wins."""
+    """{name: (ports, [(instance, nodes, model)])} from SPICE files; first definition wins.
+
+    A subcircuit defined inside another, as an .include within a cell can
+    leave it, is read as one of its own.
+    """
     found = {}
     for path in paths:
-        current = None
+        stack = []
         for line in _logical_lines(path):
             words = re.sub(r"\s*=\s*", "=", line).split()
             head = words[0].lower()
             if head == ".subckt":
                 ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-                current = (words[1].lower(), ports, [])
+                stack.append((words[1].lower(), ports, []))
             elif head.startswith(".ends"):
-                if current and current[0] not in found:
-                    found[current[0]] = (current[1], current[2])
-                current = None
-            elif current and head[0] == "x":
+                if stack:
+                    name, ports, instances = stack.pop()
+                    found.setdefault(name, (ports, instances))
+            elif stack and head[0] == "x":
                 plain = [word for word in words[1:] if "=" not in word]
-                current[2].append((words[0], plain[:-1], plain[-1].lower()))
+                stack[-1][2].append((words[0], plain[:-1], plain[-1].lower()))
     return found
 
 

@@ -88,3 +88,55 @@ def test_chain_post_fails_without_waveform(tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert "missing" in done.stderr
+
+
+# ==============================================================================
+# tune
+# ==============================================================================
+
+TUNE_VECTORS = ["time", "v(tank_p)", "v(tank_n)", "v(vco_p)", "v(vco_n)", "v(xvco.gate_p)", "v(xvco.gate_n)",
+                "v(xvco.vsd)", "@q.xbuffer.xqf_p.qnpn13g2[ie]", "@q.xbuffer.xqf_n.qnpn13g2[ie]"]
+
+
+def write_tune_point(path, hertz, amplitude=0.3):
+    time = np.arange(0, 2e-9, STEP)
+    wave = amplitude * np.sin(2 * np.pi * hertz * time)
+    current = -3e-3 * (1 + 0.5 * np.sin(2 * np.pi * hertz * time))
+    write(path, TUNE_VECTORS, [time, 2.5 + wave, 2.5 - wave, 1.6 + wave, 1.6 - wave, 0.8 + wave / 2, 0.8 - wave / 2,
+                               np.full_like(time, 0.4), current, current])
+
+
+def run_tune(folder):
+    done = subprocess.run([sys.executable, ROOT / "benches/tune_post.py"], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+    return done, dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_tune_post_range_figures(tmp_path, swap):
+    points = {(0, "0.5"): 22.4e9, (0, "2.0"): 24.3e9, (1, "0.5"): 23.5e9, (1, "2.0"): 25.7e9}
+    if swap:
+        points = {(1 - band, tune): hertz for (band, tune), hertz in points.items()}
+    for (band, tune), hertz in points.items():
+        write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", hertz)
+    done, figures = run_tune(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["f_low_ghz"]) == pytest.approx(22.4, abs=0.01)
+    assert float(figures["f_high_ghz"]) == pytest.approx(25.7, abs=0.01)
+    expected = 800 if not swap else (25.7e9 - 22.4e9) / 1e6
+    assert float(figures["overlap_mhz"]) == pytest.approx(expected, abs=15)
+
+
+def test_tune_post_fails_on_missing_point(tmp_path):
+    for band, tune in ((0, "0.5"), (0, "2.0"), (1, "0.5")):
+        write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", 24e9)
+    done, _ = run_tune(tmp_path)
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+
+
+def test_tune_post_fails_on_dead_tank(tmp_path):
+    for band, tune in ((0, "0.5"), (0, "2.0"), (1, "0.5"), (1, "2.0")):
+        write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", 24e9, amplitude=0.01)
+    done, _ = run_tune(tmp_path)
+    assert done.returncode != 0

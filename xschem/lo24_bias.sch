@@ -41,7 +41,7 @@ C {lab_pin.sym} 100 130 0 0 {name=l21 sig_type=std_logic lab=vbn}
 T {holds vbn in power-down} 145 80 0 0 0.2 0.2 {}
 T {Master leg, 100 uA} 300 20 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 380 240 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 400 210 0 0 {name=l22 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 400 210 0 0 {name=l22 sig_type=std_logic lab=c1q}
 C {lab_pin.sym} 360 240 0 1 {name=l23 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 400 270 0 0 {name=l24 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 400 240 0 0 {name=l25 sig_type=std_logic lab=gnd}
@@ -137,3 +137,9 @@ C {sg13g2_pr/rppd.sym} 1600 330 0 0 {name=RR2 model=rppd spiceprefix=X body=gnd 
 C {lab_pin.sym} 1600 300 0 0 {name=l78 sig_type=std_logic lab=er2}
 C {lab_pin.sym} 1600 360 0 0 {name=l79 sig_type=std_logic lab=gnd}
 T {24 x R_T2, trimmed clocked} 1645 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 640 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X ng=2 m=1 w=10u l=0.45u}
+C {lab_pin.sym} 120 610 0 1 {name=l90 sig_type=std_logic lab=c1}
+C {lab_pin.sym} 80 640 0 0 {name=l91 sig_type=std_logic lab=en}
+C {lab_pin.sym} 120 670 0 1 {name=l92 sig_type=std_logic lab=c1q}
+C {lab_pin.sym} 120 640 0 1 {name=l93 sig_type=std_logic lab=gnd}
+T {opens Q1 collector when off, keeps Vce low} 160 600 0 0 0.2 0.2 {}

@@ -18,178 +18,209 @@ C {ipin.sym} -400 -230 0 0 {name=p8 lab=bank}
 C {opin.sym} -400 -200 0 0 {name=p9 lab=tank_p}
 C {opin.sym} -400 -170 0 0 {name=p10 lab=tank_n}
 T {Tank inductor} 0 -460 0 0 0.3 0.3 {}
-C {lo24_ind.sym} 40 -360 0 0 {name=L1 spiceprefix=X}
-C {lab_pin.sym} 40 -390 0 1 {name=l1 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 40 -330 0 1 {name=l2 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 60 -360 0 1 {name=l3 sig_type=std_logic lab=vcc}
-T {250 pH differential, Q 15} 85 -370 0 0 0.2 0.2 {}
+C {lo24_ind.sym} 60 -360 0 0 {name=L1 spiceprefix=X}
+C {lab_pin.sym} 60 -390 0 1 {name=l1 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 60 -330 0 1 {name=l2 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 80 -360 0 1 {name=l3 sig_type=std_logic lab=vcc}
+T {250 pH differential, Q 15} 210 -370 0 0 0.2 0.2 {}
 C {code_shown.sym} 400 -420 0 0 {name=inductor_model only_toplevel=false value=".include ../../spice/lo24_ind.spice"}
+T {The cell netlist carries its own inductor model, relative to build/xschem.} 400 -470 0 0 0.2 0.2 {}
 T {Varactors} 0 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 40 -80 0 0 {name=CC_P model=cap_cmim spiceprefix=X w=23.1u l=23.1u m=1}
-C {lab_pin.sym} 40 -110 0 1 {name=l4 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 40 -50 0 1 {name=l5 sig_type=std_logic lab=tank_p}
-T {800 fF, 2x the MOS load} 85 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=MV_P model=sg13_lv_nmos spiceprefix=X w=28u l=0.5u ng=28 m=1}
-C {lab_pin.sym} 320 -110 0 1 {name=l6 sig_type=std_logic lab=vsd}
-C {lab_pin.sym} 280 -80 0 0 {name=l7 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 320 -50 0 1 {name=l8 sig_type=std_logic lab=vsd}
-C {lab_pin.sym} 320 -80 0 1 {name=l9 sig_type=std_logic lab=gnd}
-T {tuning part, inversion mode} 365 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 50 0 0 {name=MX_P model=sg13_lv_nmos spiceprefix=X w=50u l=0.5u ng=50 m=1}
-C {lab_pin.sym} 320 20 0 1 {name=l10 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 280 50 0 0 {name=l11 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 320 80 0 1 {name=l12 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 320 50 0 1 {name=l13 sig_type=std_logic lab=gnd}
-T {fixed part, always inverted} 365 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 50 0 0 {name=RG_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=20u}
-C {lab_pin.sym} 40 20 0 1 {name=l14 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 40 80 0 1 {name=l15 sig_type=std_logic lab=vg}
-T {10 kOhm gate bias} 85 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 250 0 0 {name=CC_N model=cap_cmim spiceprefix=X w=23.1u l=23.1u m=1}
-C {lab_pin.sym} 40 220 0 1 {name=l16 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 40 280 0 1 {name=l17 sig_type=std_logic lab=tank_n}
-T {800 fF, 2x the MOS load} 85 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=MV_N model=sg13_lv_nmos spiceprefix=X w=28u l=0.5u ng=28 m=1}
-C {lab_pin.sym} 320 220 0 1 {name=l18 sig_type=std_logic lab=vsd}
-C {lab_pin.sym} 280 250 0 0 {name=l19 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 320 280 0 1 {name=l20 sig_type=std_logic lab=vsd}
-C {lab_pin.sym} 320 250 0 1 {name=l21 sig_type=std_logic lab=gnd}
-T {tuning part, inversion mode} 365 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 380 0 0 {name=MX_N model=sg13_lv_nmos spiceprefix=X w=50u l=0.5u ng=50 m=1}
-C {lab_pin.sym} 320 350 0 1 {name=l22 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 280 380 0 0 {name=l23 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 320 410 0 1 {name=l24 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 320 380 0 1 {name=l25 sig_type=std_logic lab=gnd}
-T {fixed part, always inverted} 365 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 380 0 0 {name=RG_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=20u}
-C {lab_pin.sym} 40 350 0 1 {name=l26 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 40 410 0 1 {name=l27 sig_type=std_logic lab=vg}
-T {10 kOhm gate bias} 85 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 60 -80 0 0 {name=CC_P model=cap_cmim spiceprefix=X w=23.1u l=23.1u m=1}
+C {lab_pin.sym} 60 -110 0 1 {name=l4 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 60 -50 0 1 {name=l5 sig_type=std_logic lab=tank_p}
+T {800 fF, about twice the MOS load} 210 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -80 0 0 {name=MV_P model=sg13_lv_nmos spiceprefix=X w=28u l=0.5u ng=28 m=1}
+C {lab_pin.sym} 600 -110 0 1 {name=l6 sig_type=std_logic lab=vsd}
+C {lab_pin.sym} 560 -80 0 0 {name=l7 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 600 -50 0 1 {name=l8 sig_type=std_logic lab=vsd}
+C {lab_pin.sym} 600 -80 0 1 {name=l9 sig_type=std_logic lab=gnd}
+T {tuning part, inversion mode} 730 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 50 0 0 {name=MX_P model=sg13_lv_nmos spiceprefix=X w=47u l=0.5u ng=47 m=1}
+C {lab_pin.sym} 600 20 0 1 {name=l10 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 560 50 0 0 {name=l11 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 600 80 0 1 {name=l12 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 600 50 0 1 {name=l13 sig_type=std_logic lab=gnd}
+T {fixed part, always inverted} 730 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 50 0 0 {name=RG_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=1u l=7.5u}
+C {lab_pin.sym} 60 20 0 1 {name=l14 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 60 80 0 1 {name=l15 sig_type=std_logic lab=vg}
+T {2 kOhm gate bias, 2 ns to settle} 210 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 60 250 0 0 {name=CC_N model=cap_cmim spiceprefix=X w=23.1u l=23.1u m=1}
+C {lab_pin.sym} 60 220 0 1 {name=l16 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 60 280 0 1 {name=l17 sig_type=std_logic lab=tank_n}
+T {800 fF, about twice the MOS load} 210 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 250 0 0 {name=MV_N model=sg13_lv_nmos spiceprefix=X w=28u l=0.5u ng=28 m=1}
+C {lab_pin.sym} 600 220 0 1 {name=l18 sig_type=std_logic lab=vsd}
+C {lab_pin.sym} 560 250 0 0 {name=l19 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 600 280 0 1 {name=l20 sig_type=std_logic lab=vsd}
+C {lab_pin.sym} 600 250 0 1 {name=l21 sig_type=std_logic lab=gnd}
+T {tuning part, inversion mode} 730 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 380 0 0 {name=MX_N model=sg13_lv_nmos spiceprefix=X w=47u l=0.5u ng=47 m=1}
+C {lab_pin.sym} 600 350 0 1 {name=l22 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 560 380 0 0 {name=l23 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 600 410 0 1 {name=l24 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 600 380 0 1 {name=l25 sig_type=std_logic lab=gnd}
+T {fixed part, always inverted} 730 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 380 0 0 {name=RG_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=1u l=7.5u}
+C {lab_pin.sym} 60 350 0 1 {name=l26 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 60 410 0 1 {name=l27 sig_type=std_logic lab=vg}
+T {2 kOhm gate bias, 2 ns to settle} 210 370 0 0 0.2 0.2 {}
 T {The fixed part is gate oxide, which moves against cap_cmim at the
-process corners, so the tank frequency spreads about 1.5% instead of 4%.} 0 480 0 0 0.2 0.2 {}
-T {vtune follower} 700 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 -80 0 0 {name=MT model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=2 m=1}
-C {lab_pin.sym} 740 -110 0 1 {name=l28 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 700 -80 0 0 {name=l29 sig_type=std_logic lab=vtune}
-C {lab_pin.sym} 740 -50 0 1 {name=l30 sig_type=std_logic lab=vsd}
-C {lab_pin.sym} 740 -80 0 1 {name=l31 sig_type=std_logic lab=gnd}
-T {vsd = vtune - 1.1 V} 785 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 740 60 0 0 {name=RS model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=22u}
-C {lab_pin.sym} 740 30 0 1 {name=l32 sig_type=std_logic lab=vsd}
-C {lab_pin.sym} 740 90 0 1 {name=l33 sig_type=std_logic lab=vsd_sw}
-T {11 kOhm, 80 uA at vtune 2 V} 785 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 190 0 0 {name=MS model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 740 160 0 1 {name=l34 sig_type=std_logic lab=vsd_sw}
-C {lab_pin.sym} 700 190 0 0 {name=l35 sig_type=std_logic lab=en}
-C {lab_pin.sym} 740 220 0 1 {name=l36 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 740 190 0 1 {name=l37 sig_type=std_logic lab=gnd}
-T {opens in power-down} 785 180 0 0 0.2 0.2 {}
+process corners, so the tank frequency spreads 1 to 2% instead of 4 to 5%.} 0 480 0 0 0.2 0.2 {}
+T {vtune follower} 1120 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -80 0 0 {name=MT model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=2 m=1}
+C {lab_pin.sym} 1180 -110 0 1 {name=l28 sig_type=std_logic lab=sf_d}
+C {lab_pin.sym} 1140 -80 0 0 {name=l29 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 1180 -50 0 1 {name=l30 sig_type=std_logic lab=vsd}
+C {lab_pin.sym} 1180 -80 0 1 {name=l31 sig_type=std_logic lab=gnd}
+T {vsd = vtune - 1.1 V} 1310 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1180 60 0 0 {name=RS model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=22u}
+C {lab_pin.sym} 1180 30 0 1 {name=l32 sig_type=std_logic lab=vsd}
+C {lab_pin.sym} 1180 90 0 1 {name=l33 sig_type=std_logic lab=vsd_sw}
+T {11 kOhm, 80 uA at vtune 2 V} 1330 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 190 0 0 {name=MS model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1180 160 0 1 {name=l34 sig_type=std_logic lab=vsd_sw}
+C {lab_pin.sym} 1140 190 0 0 {name=l35 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1180 220 0 1 {name=l36 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1180 190 0 1 {name=l37 sig_type=std_logic lab=gnd}
+T {opens in power-down} 1310 180 0 0 0.2 0.2 {}
 T {A resistor sink lets vsd fall to 0 V at low vtune. A mirror sink
 saturates near 0.4 V and loads vbn with its base current.} 700 280 0 0 0.2 0.2 {}
-T {Band bank} 1200 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1220 -80 0 0 {name=CB_P model=cap_cmim spiceprefix=X w=7.75u l=7.75u m=1}
-C {lab_pin.sym} 1220 -110 0 1 {name=l38 sig_type=std_logic lab=bank_p}
-C {lab_pin.sym} 1220 -50 0 1 {name=l39 sig_type=std_logic lab=tank_p}
-T {90 fF, 35 fF step} 1265 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 60 0 0 {name=MB model=sg13_hv_nmos spiceprefix=X w=300u l=0.45u ng=120 m=1}
-C {lab_pin.sym} 1240 30 0 1 {name=l40 sig_type=std_logic lab=bank_p}
-C {lab_pin.sym} 1200 60 0 0 {name=l41 sig_type=std_logic lab=bank}
-C {lab_pin.sym} 1240 90 0 1 {name=l42 sig_type=std_logic lab=bank_n}
-C {lab_pin.sym} 1240 60 0 1 {name=l43 sig_type=std_logic lab=gnd}
-T {6 Ohm on, bank Q about 25} 1285 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1220 200 0 0 {name=CB_N model=cap_cmim spiceprefix=X w=7.75u l=7.75u m=1}
-C {lab_pin.sym} 1220 170 0 1 {name=l44 sig_type=std_logic lab=bank_n}
-C {lab_pin.sym} 1220 230 0 1 {name=l45 sig_type=std_logic lab=tank_n}
-T {90 fF, 35 fF step} 1265 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 -80 0 0 {name=RK_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=40u}
-C {lab_pin.sym} 1500 -110 0 1 {name=l46 sig_type=std_logic lab=bank_p}
-C {lab_pin.sym} 1500 -50 0 1 {name=l47 sig_type=std_logic lab=gnd}
-T {DC path, 21 kOhm} 1545 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 200 0 0 {name=RK_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=40u}
-C {lab_pin.sym} 1500 170 0 1 {name=l48 sig_type=std_logic lab=bank_n}
-C {lab_pin.sym} 1500 230 0 1 {name=l49 sig_type=std_logic lab=gnd}
-T {DC path, 21 kOhm} 1545 190 0 0 0.2 0.2 {}
+T {Band bank} 1920 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 -80 0 0 {name=CB_P model=cap_cmim spiceprefix=X w=7.75u l=7.75u m=1}
+C {lab_pin.sym} 1960 -110 0 1 {name=l38 sig_type=std_logic lab=bank_p}
+C {lab_pin.sym} 1960 -50 0 1 {name=l39 sig_type=std_logic lab=tank_p}
+T {90 fF, 35 fF step} 2110 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 60 0 0 {name=MB model=sg13_hv_nmos spiceprefix=X w=300u l=0.45u ng=120 m=1}
+C {lab_pin.sym} 1980 30 0 1 {name=l40 sig_type=std_logic lab=bank_p}
+C {lab_pin.sym} 1940 60 0 0 {name=l41 sig_type=std_logic lab=bank}
+C {lab_pin.sym} 1980 90 0 1 {name=l42 sig_type=std_logic lab=bank_n}
+C {lab_pin.sym} 1980 60 0 1 {name=l43 sig_type=std_logic lab=gnd}
+T {6 Ohm on, bank Q about 25} 2110 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 200 0 0 {name=CB_N model=cap_cmim spiceprefix=X w=7.75u l=7.75u m=1}
+C {lab_pin.sym} 1960 170 0 1 {name=l44 sig_type=std_logic lab=bank_n}
+C {lab_pin.sym} 1960 230 0 1 {name=l45 sig_type=std_logic lab=tank_n}
+T {90 fF, 35 fF step} 2110 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 -80 0 0 {name=RK_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=40u}
+C {lab_pin.sym} 2400 -110 0 1 {name=l46 sig_type=std_logic lab=bank_p}
+C {lab_pin.sym} 2400 -50 0 1 {name=l47 sig_type=std_logic lab=gnd}
+T {DC path, 21 kOhm} 2550 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 200 0 0 {name=RK_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=40u}
+C {lab_pin.sym} 2400 170 0 1 {name=l48 sig_type=std_logic lab=bank_n}
+C {lab_pin.sym} 2400 230 0 1 {name=l49 sig_type=std_logic lab=gnd}
+T {DC path, 21 kOhm} 2550 190 0 0 0.2 0.2 {}
 T {Cross-coupled core} 0 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 40 740 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 60 710 0 1 {name=l50 sig_type=std_logic lab=tank_p}
-C {lab_pin.sym} 20 740 0 0 {name=l51 sig_type=std_logic lab=base_p}
-C {lab_pin.sym} 60 770 0 1 {name=l52 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 60 740 0 1 {name=l53 sig_type=std_logic lab=gnd}
-T {one emitter, small C share} 105 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 340 740 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 360 710 0 1 {name=l54 sig_type=std_logic lab=tank_n}
-C {lab_pin.sym} 320 740 0 0 {name=l55 sig_type=std_logic lab=base_n}
-C {lab_pin.sym} 360 770 0 1 {name=l56 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 360 740 0 1 {name=l57 sig_type=std_logic lab=gnd}
-T {one emitter, small C share} 405 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 40 900 0 0 {name=CX_P model=cap_cmim spiceprefix=X w=6u l=6u m=1}
-C {lab_pin.sym} 40 870 0 1 {name=l58 sig_type=std_logic lab=base_p}
-C {lab_pin.sym} 40 930 0 1 {name=l59 sig_type=std_logic lab=tank_n}
-T {54 fF cross-coupling} 85 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 340 900 0 0 {name=CX_N model=cap_cmim spiceprefix=X w=6u l=6u m=1}
-C {lab_pin.sym} 340 870 0 1 {name=l60 sig_type=std_logic lab=base_n}
-C {lab_pin.sym} 340 930 0 1 {name=l61 sig_type=std_logic lab=tank_p}
-T {54 fF cross-coupling} 385 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 40 1040 0 0 {name=RB_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=20u}
-C {lab_pin.sym} 40 1010 0 1 {name=l62 sig_type=std_logic lab=base_p}
-C {lab_pin.sym} 40 1070 0 1 {name=l63 sig_type=std_logic lab=vb}
-T {10 kOhm base feed} 85 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 340 1040 0 0 {name=RB_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=20u}
-C {lab_pin.sym} 340 1010 0 1 {name=l64 sig_type=std_logic lab=base_n}
-C {lab_pin.sym} 340 1070 0 1 {name=l65 sig_type=std_logic lab=vb}
-T {10 kOhm base feed} 385 1030 0 0 0.2 0.2 {}
-T {Base bias} 700 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 740 740 0 0 {name=RV1 model=rppd spiceprefix=X body=gnd b=0 m=1 w=1u l=23u}
-C {lab_pin.sym} 740 710 0 1 {name=l66 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 740 770 0 1 {name=l67 sig_type=std_logic lab=vb}
-T {6 kOhm, vb 0.3 V below vcc} 785 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 740 880 0 0 {name=RV2 model=rppd spiceprefix=X body=gnd b=0 m=1 w=1u l=169u}
-C {lab_pin.sym} 740 850 0 1 {name=l68 sig_type=std_logic lab=vb}
-C {lab_pin.sym} 740 910 0 1 {name=l69 sig_type=std_logic lab=vb_sw}
-T {44 kOhm, 55 uA} 785 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1010 0 0 {name=MV model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 740 980 0 1 {name=l70 sig_type=std_logic lab=vb_sw}
-C {lab_pin.sym} 700 1010 0 0 {name=l71 sig_type=std_logic lab=en}
-C {lab_pin.sym} 740 1040 0 1 {name=l72 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 740 1010 0 1 {name=l73 sig_type=std_logic lab=gnd}
-T {opens in power-down, vb rises to vcc} 785 1000 0 0 0.2 0.2 {}
-T {Tail} 1200 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 1220 740 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1240 710 0 1 {name=l74 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1200 740 0 0 {name=l75 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1240 770 0 1 {name=l76 sig_type=std_logic lab=tail_e}
-C {lab_pin.sym} 1240 740 0 1 {name=l77 sig_type=std_logic lab=gnd}
-T {2 mA, four vbn units} 1285 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1240 880 0 0 {name=RT model=rppd spiceprefix=X body=gnd b=0 m=1 w=4u l=2.26u}
-C {lab_pin.sym} 1240 850 0 1 {name=l78 sig_type=std_logic lab=tail_e}
-C {lab_pin.sym} 1240 910 0 1 {name=l79 sig_type=std_logic lab=tail_sw}
-T {164.5 Ohm, 700/4 less switch} 1285 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 1010 0 0 {name=MT1 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
-C {lab_pin.sym} 1240 980 0 1 {name=l80 sig_type=std_logic lab=tail_sw}
-C {lab_pin.sym} 1200 1010 0 0 {name=l81 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1240 1040 0 1 {name=l82 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1240 1010 0 1 {name=l83 sig_type=std_logic lab=gnd}
-T {10 Ohm on} 1285 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1620 740 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1640 710 0 1 {name=l84 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1600 740 0 0 {name=l85 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1640 770 0 1 {name=l86 sig_type=std_logic lab=step_e}
-C {lab_pin.sym} 1640 740 0 1 {name=l87 sig_type=std_logic lab=gnd}
-T {0.5 mA more in band 0} 1685 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 880 0 0 {name=RTB model=rppd spiceprefix=X body=gnd b=0 m=1 w=1u l=2.05u}
-C {lab_pin.sym} 1640 850 0 1 {name=l88 sig_type=std_logic lab=step_e}
-C {lab_pin.sym} 1640 910 0 1 {name=l89 sig_type=std_logic lab=step_sw}
-T {600 Ohm, 700 less switches} 1685 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1010 0 0 {name=MTB model=sg13_hv_nmos spiceprefix=X w=40u l=0.45u ng=8 m=1}
-C {lab_pin.sym} 1640 980 0 1 {name=l90 sig_type=std_logic lab=step_sw}
-C {lab_pin.sym} 1600 1010 0 0 {name=l91 sig_type=std_logic lab=bank}
-C {lab_pin.sym} 1640 1040 0 1 {name=l92 sig_type=std_logic lab=step_en}
-C {lab_pin.sym} 1640 1010 0 1 {name=l93 sig_type=std_logic lab=gnd}
-T {on with the bank} 1685 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 1140 0 0 {name=MTE model=sg13_hv_nmos spiceprefix=X w=40u l=0.45u ng=8 m=1}
-C {lab_pin.sym} 1640 1110 0 1 {name=l94 sig_type=std_logic lab=step_en}
-C {lab_pin.sym} 1600 1140 0 0 {name=l95 sig_type=std_logic lab=en}
-C {lab_pin.sym} 1640 1170 0 1 {name=l96 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1640 1140 0 1 {name=l97 sig_type=std_logic lab=gnd}
-T {opens in power-down} 1685 1130 0 0 0.2 0.2 {}
-T {The bank lowers the tank resistance, so band 0 gets 2.5 mA.} 1200 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 60 740 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 80 710 0 1 {name=l50 sig_type=std_logic lab=tank_p}
+C {lab_pin.sym} 40 740 0 0 {name=l51 sig_type=std_logic lab=base_p}
+C {lab_pin.sym} 80 770 0 1 {name=l52 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 80 740 0 1 {name=l53 sig_type=std_logic lab=gnd}
+T {one emitter, small C share} 210 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 540 740 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 560 710 0 1 {name=l54 sig_type=std_logic lab=tank_n}
+C {lab_pin.sym} 520 740 0 0 {name=l55 sig_type=std_logic lab=base_n}
+C {lab_pin.sym} 560 770 0 1 {name=l56 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 560 740 0 1 {name=l57 sig_type=std_logic lab=gnd}
+T {one emitter, small C share} 690 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 60 900 0 0 {name=CX_P model=cap_cmim spiceprefix=X w=6u l=6u m=1}
+C {lab_pin.sym} 60 870 0 1 {name=l58 sig_type=std_logic lab=base_p}
+C {lab_pin.sym} 60 930 0 1 {name=l59 sig_type=std_logic lab=tank_n}
+T {54 fF cross-coupling} 210 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 540 900 0 0 {name=CX_N model=cap_cmim spiceprefix=X w=6u l=6u m=1}
+C {lab_pin.sym} 540 870 0 1 {name=l60 sig_type=std_logic lab=base_n}
+C {lab_pin.sym} 540 930 0 1 {name=l61 sig_type=std_logic lab=tank_p}
+T {54 fF cross-coupling} 690 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 1040 0 0 {name=RB_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=20u}
+C {lab_pin.sym} 60 1010 0 1 {name=l62 sig_type=std_logic lab=base_p}
+C {lab_pin.sym} 60 1070 0 1 {name=l63 sig_type=std_logic lab=vb}
+T {10 kOhm base feed} 210 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 540 1040 0 0 {name=RB_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=0.5u l=20u}
+C {lab_pin.sym} 540 1010 0 1 {name=l64 sig_type=std_logic lab=base_n}
+C {lab_pin.sym} 540 1070 0 1 {name=l65 sig_type=std_logic lab=vb}
+T {10 kOhm base feed} 690 1030 0 0 0.2 0.2 {}
+T {Base bias} 1120 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1180 740 0 0 {name=RV1 model=rppd spiceprefix=X body=gnd b=0 m=1 w=1u l=23u}
+C {lab_pin.sym} 1180 710 0 1 {name=l66 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 1180 770 0 1 {name=l67 sig_type=std_logic lab=vb}
+T {6 kOhm, vb 0.3 V below vcc} 1330 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1180 880 0 0 {name=RV2 model=rppd spiceprefix=X body=gnd b=0 m=1 w=1u l=169u}
+C {lab_pin.sym} 1180 850 0 1 {name=l68 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1180 910 0 1 {name=l69 sig_type=std_logic lab=vb_sw}
+T {44 kOhm, 55 uA} 1330 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 1010 0 0 {name=MV model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 1180 980 0 1 {name=l70 sig_type=std_logic lab=vb_sw}
+C {lab_pin.sym} 1140 1010 0 0 {name=l71 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1180 1040 0 1 {name=l72 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1180 1010 0 1 {name=l73 sig_type=std_logic lab=gnd}
+T {opens in power-down, vb rises to vcc} 1310 1000 0 0 0.2 0.2 {}
+T {Tail} 1920 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 1960 740 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 1980 710 0 1 {name=l74 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1940 740 0 0 {name=l75 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1980 770 0 1 {name=l76 sig_type=std_logic lab=tail_e}
+C {lab_pin.sym} 1980 740 0 1 {name=l77 sig_type=std_logic lab=gnd}
+T {2 mA, four vbn units} 2110 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1980 880 0 0 {name=RT model=rppd spiceprefix=X body=gnd b=0 m=1 w=4u l=2.26u}
+C {lab_pin.sym} 1980 850 0 1 {name=l78 sig_type=std_logic lab=tail_e}
+C {lab_pin.sym} 1980 910 0 1 {name=l79 sig_type=std_logic lab=tail_sw}
+T {164.5 Ohm, 700/4 less switch} 2130 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 1010 0 0 {name=MT1 model=sg13_hv_nmos spiceprefix=X w=160u l=0.45u ng=32 m=1}
+C {lab_pin.sym} 1980 980 0 1 {name=l80 sig_type=std_logic lab=tail_sw}
+C {lab_pin.sym} 1940 1010 0 0 {name=l81 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1980 1040 0 1 {name=l82 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1980 1010 0 1 {name=l83 sig_type=std_logic lab=gnd}
+T {11 Ohm on} 2110 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2600 740 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2620 710 0 1 {name=l84 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2580 740 0 0 {name=l85 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2620 770 0 1 {name=l86 sig_type=std_logic lab=step_e}
+C {lab_pin.sym} 2620 740 0 1 {name=l87 sig_type=std_logic lab=gnd}
+T {0.5 mA more in band 0} 2750 730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2620 880 0 0 {name=RTB model=rppd spiceprefix=X body=gnd b=0 m=1 w=1u l=2.05u}
+C {lab_pin.sym} 2620 850 0 1 {name=l88 sig_type=std_logic lab=step_e}
+C {lab_pin.sym} 2620 910 0 1 {name=l89 sig_type=std_logic lab=step_sw}
+T {600 Ohm, 700 less switches} 2770 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1010 0 0 {name=MTB model=sg13_hv_nmos spiceprefix=X w=40u l=0.45u ng=8 m=1}
+C {lab_pin.sym} 2620 980 0 1 {name=l90 sig_type=std_logic lab=step_sw}
+C {lab_pin.sym} 2580 1010 0 0 {name=l91 sig_type=std_logic lab=bank}
+C {lab_pin.sym} 2620 1040 0 1 {name=l92 sig_type=std_logic lab=step_en}
+C {lab_pin.sym} 2620 1010 0 1 {name=l93 sig_type=std_logic lab=gnd}
+T {on with the bank} 2750 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 1140 0 0 {name=MTE model=sg13_hv_nmos spiceprefix=X w=40u l=0.45u ng=8 m=1}
+C {lab_pin.sym} 2620 1110 0 1 {name=l94 sig_type=std_logic lab=step_en}
+C {lab_pin.sym} 2580 1140 0 0 {name=l95 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2620 1170 0 1 {name=l96 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2620 1140 0 1 {name=l97 sig_type=std_logic lab=gnd}
+T {opens in power-down} 2750 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 1280 0 0 {name=MZT model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 2600 1250 0 1 {name=l98 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2560 1280 0 0 {name=l99 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2600 1310 0 1 {name=l100 sig_type=std_logic lab=tail_e}
+C {lab_pin.sym} 2600 1280 0 1 {name=l101 sig_type=std_logic lab=gnd}
+T {ties QT emitter to its base when off} 2730 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2580 1410 0 0 {name=MZB model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 2600 1380 0 1 {name=l102 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2560 1410 0 0 {name=l103 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 2600 1440 0 1 {name=l104 sig_type=std_logic lab=step_e}
+C {lab_pin.sym} 2600 1410 0 1 {name=l105 sig_type=std_logic lab=gnd}
+T {ties QB emitter to its base when off} 2730 1400 0 0 0.2 0.2 {}
+T {The bank lowers the tank resistance, so band 0 gets 2.5 mA.
+In power-down the tail collectors float near vcc, so the emitters are tied
+to vbn and BVCES applies.} 1920 1240 0 0 0.2 0.2 {}
+T {Follower in power-down} 3400 -200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -80 0 0 {name=MD model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 3420 -110 0 1 {name=l200 sig_type=std_logic lab=vcc}
+C {lab_pin.sym} 3380 -80 0 0 {name=l201 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3420 -50 0 1 {name=l202 sig_type=std_logic lab=sf_d}
+C {lab_pin.sym} 3420 -80 0 1 {name=l203 sig_type=std_logic lab=vcc}
+T {follower drain, opens in power-down} 3550 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 190 0 0 {name=MZ model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
+C {lab_pin.sym} 3420 160 0 1 {name=l204 sig_type=std_logic lab=vsd}
+C {lab_pin.sym} 3380 190 0 0 {name=l205 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 3420 220 0 1 {name=l206 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 3420 190 0 1 {name=l207 sig_type=std_logic lab=gnd}
+T {holds vsd at 0 V in power-down} 3550 180 0 0 0.2 0.2 {}
+T {With vsd held low while off, the follower charges it within a nanosecond
+after enable. Left floating, vsd rests near vtune - Vth and can only fall
+through the 11 kOhm sink, which took 20 ns to settle the frequency.} 3400 300 0 0 0.2 0.2 {}
