@@ -125,3 +125,29 @@ so.
        against a separately settled run at the same point, within 0.1% over
        eight divided cycles. V_G is driven from a low-impedance point.
      - startup_mid (own row at vtune 1.25 V); startup
+
+2 Power-down stress
+===================
+
+Case SR1 holds for the plan as written. With enable low every tail, sink and
+feed is open, and an HBT whose collector stays near vcc while its emitter
+floats below a live base can see more than 1.5 V. The first whole-LO stress
+run at fast_hot found 1.91 V on the reference leg of lo24_bias and 1.63 V on
+the VCO tail. Each such device now has its power-down potential defined, as
+listed below, and the stress bench takes vce_max_v as the larger of the
+enabled time average and the power-down operating point, with both printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Power-down measure
+   * - lo24_bias reference leg Q1
+     - an sg13_hv_nmos on en opens its collector as well as its emitter
+   * - lo24_vco tail QT and step QB, lo24_buffer sinks QS
+     - an sg13_hv_nmos on enb ties the emitter to vbn, its base
+   * - lo24_driver tail QT
+     - an sg13_hv_nmos on enb ties the emitter to vbn
+   * - divider clock pairs
+     - the replica feed to the clock bases is cut and the bias node is
+       pulled to vcc, so the clock bases rise with the rest of the stack
