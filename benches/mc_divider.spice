@@ -1,8 +1,11 @@
 * ------------------------------------------------------------------------------
 * mc_divider.spice  Divider chain at 24.6 GHz, one mismatch sample
 * ------------------------------------------------------------------------------
-.param drive_ohm = 25
-.param drive_vpp = 0.5
+* Buffer output at slow_cold, -20 C: 39 Ohm magnitude at 24 GHz (AC run of
+* lo24_buffer with 280 Ohm per side of tank behind it), and 1.0 V pp open-circuit
+* differential, the smallest vco swing that the tune bench reports
+.param drive_ohm = 39
+.param drive_vpp = 1.0
 
 .include ../spice/lo24_div1.spice
 .include ../spice/lo24_div2.spice

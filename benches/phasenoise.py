@@ -122,6 +122,7 @@ def main():
         waves = read_wrdata(folder / "tran.txt")
         tank = waves.diff("v(xlo.tank_p)", "v(xlo.tank_n)")
         start = waves.time[-1] - 1.5e-9
+        # amplitude is the differential peak, half the smallest peak-to-peak
         return (measure.frequency(waves.time, tank, start=start), measure.swing_pp(waves.time, tank, start=start) / 2,
                 float(waves[f"v({vsd})"][0]))
 
@@ -156,7 +157,7 @@ def main():
     r_parallel = TANK_Q * 2 * math.pi * f_new * inductance
     temperature = float(environment.get("SIGNOFF_TEMP", "27")) + 273.15
     noise_factor = current_density ** 2 * r_parallel / (4 * BOLTZMANN * temperature)
-    power = (2 * amplitude) ** 2 / (2 * r_parallel)
+    power = amplitude ** 2 / (2 * r_parallel)
     leeson = 2 * noise_factor * BOLTZMANN * temperature / power * (f_new / (2 * TANK_Q * OFFSET_HZ)) ** 2
 
     # FM from low-frequency noise across the varactors (follower, vg line)

@@ -12,12 +12,13 @@ and the iref node went to nan.
 With enable low the tails, sinks and feeds are open, and a number of nodes
 are defined only by junction leakage of picoamperes. The Newton iteration
 finds no unique solution for them. A shunt of 1 TOhm on every node was not
-enough.
+enough, and 10 GOhm still failed in the stress bench at tt, 2.75 V, band 1.
 
 ## Fix
 
-The simulator option rshunt=1e10 puts 10 GOhm from every node to ground in
+The simulator option rshunt=1e9 puts 1 GOhm from every node to ground in
 every run. The runs with enable high do not move, and the power-down current
-reads at most a few tens of nA high. On the circuit side, vsd is now held at
+reads high by the shunt current of the nodes near vcc, a few hundred nA at
+most against the 5 uA limit. On the circuit side, vsd is now held at
 0 V in power-down (see vco_vsd_powerdown.md), so the varactor bias no longer
 floats.
