@@ -5,7 +5,6 @@
 .include pll_input.spice
 
 .param band=0 vtune=1.25
-.param t_from=3n t_stop=6n
 
 * ==============================================================================
 * Supplies and inputs
@@ -36,13 +35,18 @@ ikick_n 0 xlo.tank_n pwl(0 0 5p 2m 20p 2m 25p 0)
 
 .options method=gear maxord=2
 
-.meas tran power_mw avg par('-i(vcc)*vdd*1e3') from={t_from} to={t_stop}
 
 * ngspice -b runs the control block before any .tran card and then the card
 * as well, so the one analysis is started from the control block
 .control
 set wr_singlescale
 set wr_vecnames
+save v(vco_p) v(vco_n) v(div_p) v(div_n)
+save @q.xlo.xdiv1.xmaster.xq1.qnpn13g2[ie] @q.xlo.xdiv1.xmaster.xq2.qnpn13g2[ie]
+save @q.xlo.xdiv1.xslave.xq1.qnpn13g2[ie] @q.xlo.xdiv1.xslave.xq2.qnpn13g2[ie]
+save @q.xlo.xdiv2.xmaster.xq1.qnpn13g2[ie] @q.xlo.xdiv2.xmaster.xq2.qnpn13g2[ie]
+save @q.xlo.xdiv2.xslave.xq1.qnpn13g2[ie] @q.xlo.xdiv2.xslave.xq2.qnpn13g2[ie]
+save i(vcc)
 tran 1p 6n
-wrdata chain.txt v(vco_p) v(vco_n) v(div_p) v(div_n)
+wrdata chain.txt v(vco_p) v(vco_n) v(div_p) v(div_n) i(vcc) @q.xlo.xdiv1.xmaster.xq1.qnpn13g2[ie] @q.xlo.xdiv1.xmaster.xq2.qnpn13g2[ie] @q.xlo.xdiv1.xslave.xq1.qnpn13g2[ie] @q.xlo.xdiv1.xslave.xq2.qnpn13g2[ie] @q.xlo.xdiv2.xmaster.xq1.qnpn13g2[ie] @q.xlo.xdiv2.xmaster.xq2.qnpn13g2[ie] @q.xlo.xdiv2.xslave.xq1.qnpn13g2[ie] @q.xlo.xdiv2.xslave.xq2.qnpn13g2[ie]
 .endc

@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lo24 import measure                      # noqa: E402
@@ -17,6 +19,10 @@ WINDOW = 3e-9
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("chain_post: SIGNOFF_VDD is not set to the supply voltage")
+    try:
         waves = read_wrdata(folder / "chain.txt")
         start = waves.time[-1] - WINDOW
         vco = waves.diff("v(vco_p)", "v(vco_n)")
@@ -26,14 +32,27 @@ def main():
         swing = measure.swing_pp(waves.time, div, start=start)
         vco_swing = measure.swing_pp(waves.time, vco, start=start)
         f_vco = measure.frequency(waves.time, vco, start=start)
+        keep = waves.time >= start
+        span = waves.time[keep][-1] - waves.time[keep][0]
+        # The source current of vcc is negative while it supplies the LO
+        power = -float(np.trapezoid(waves["i(vcc)"][keep], waves.time[keep]) / span) * vdd
+        tails = {}
+        for stage in ("div1", "div2"):
+            # ie flows into the emitter, so a clock pair's tail is -(ie1 + ie2)
+            pairs = [-(waves[f"@q.xlo.x{stage}.x{latch}.xq1.qnpn13g2[ie]"] + waves[f"@q.xlo.x{stage}.x{latch}.xq2.qnpn13g2[ie]"])
+                     for latch in ("master", "slave")]
+            tails[stage] = min(float(np.trapezoid(pair[keep], waves.time[keep]) / span) for pair in pairs)
     except (WaveformError, measure.MeasureError) as error:
         sys.exit(f"chain_post: {error}")
 
     print(f"f_vco_ghz = {f_vco / 1e9:.5f}")
+    print(f"power_mw = {power * 1e3:.3f}")
     print(f"ratio = {ratio:.5f}")
     print(f"every_cycle_by_4 = {int(exact)}")
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"vco_swing_min_mv = {vco_swing * 1e3:.1f}")
+    for stage, amps in tails.items():
+        print(f"tail_{stage}_ma = {amps * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -91,7 +91,7 @@ so.
        25%, and base current through the replica lowers it by about 10%.
      - minor
      - Each replica carries at least 20 times its stage's base current.
-     - mc_divider; the chain's tail-current figures are not printed yet
+     - mc_divider; chain prints each stage's mean clock-pair tail current
    * - DR10
      - 3 mA on one emitter heats the junction with rth cth near 5 ns, so
        tail currents drift for about 15 ns after enable.

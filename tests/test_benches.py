@@ -68,24 +68,37 @@ def test_divider_post_fails_on_garbled_file(tmp_path):
 # chain
 # ==============================================================================
 
-def test_chain_post_reports_ratio_and_swing(tmp_path):
+@pytest.mark.parametrize("lower", ["master", "slave"])
+def test_chain_post_reports_ratio_and_swing(tmp_path, lower):
     time = np.arange(0, 6e-9, STEP)
     vco = 0.5 * np.sin(2 * np.pi * 24e9 * time)
     div = 0.3 * np.sin(2 * np.pi * 6e9 * time - 0.6)
-    write(tmp_path / "chain.txt", ["time", "v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)"],
-          [time, 1.5 + vco / 2, 1.5 - vco / 2, 2.0 + div / 2, 2.0 - div / 2])
+    # Clock pairs sharing 3 mA (div1) and 1.5 mA (div2) tails, one latch 10% lower
+    shares = {"master": 1.0, "slave": 1.0, lower: 0.9}
+    tails, currents = [], []
+    for stage, amps in (("div1", 3e-3), ("div2", 1.5e-3)):
+        for latch in ("master", "slave"):
+            for device in (1, 2):
+                tails.append(f"@q.xlo.x{stage}.x{latch}.xq{device}.qnpn13g2[ie]")
+                currents.append(np.full_like(time, -amps * shares[latch] / 2))
+    supply = np.full_like(time, -28e-3)
+    write(tmp_path / "chain.txt", ["time", "v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)", "i(vcc)", *tails],
+          [time, 1.5 + vco / 2, 1.5 - vco / 2, 2.0 + div / 2, 2.0 - div / 2, supply, *currents])
     done = subprocess.run([sys.executable, ROOT / "benches/chain_post.py"], capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "2.5", "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
+    assert float(dict(line.split(" = ") for line in done.stdout.splitlines())["power_mw"]) == pytest.approx(70.0)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert float(figures["ratio"]) == pytest.approx(4.0, rel=1e-3)
     assert float(figures["swing_mv"]) == pytest.approx(600, rel=0.02)
     assert figures["every_cycle_by_4"] == "1"
+    assert float(figures["tail_div1_ma"]) == pytest.approx(2.7, rel=1e-3)
+    assert float(figures["tail_div2_ma"]) == pytest.approx(1.35, rel=1e-3)
 
 
 def test_chain_post_fails_without_waveform(tmp_path):
     done = subprocess.run([sys.executable, ROOT / "benches/chain_post.py"], capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+                          env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "2.5", "PATH": "/usr/bin:/bin"})
     assert done.returncode != 0
     assert "missing" in done.stderr
 
