@@ -21,7 +21,7 @@ netlist: $(NETLIST)
 
 build/xschem/%.spice: xschem/%.sch xschemrc
 	@mkdir -p build/xschem build/xschem/home.$*/.xschem
-	HOME=$(CURDIR)/build/xschem/home.$* xschem --rcfile xschemrc -n -s -q -x \
+	@HOME=$(CURDIR)/build/xschem/home.$* xschem --rcfile xschemrc -n -s -q -x \
 	    --tcl 'set undo_type memory' -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; exit 1; }
 

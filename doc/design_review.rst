@@ -143,7 +143,8 @@ enabled time average and the power-down operating point, with both printed.
    * - Device
      - Power-down measure
    * - lo24_bias reference leg Q1
-     - an sg13_hv_nmos on en opens its collector as well as its emitter
+     - an sg13_hv_nmos on en opens its collector as well as its emitter, and
+       one on enb ties the collector to the base
    * - lo24_vco tail QT and step QB, lo24_buffer sinks QS
      - an sg13_hv_nmos on enb ties the emitter to vbn, its base
    * - lo24_driver tail QT

@@ -21,7 +21,7 @@ C {sg13g2_pr/rppd.sym} -100 120 0 0 {name=RA model=rppd spiceprefix=X body=gnd b
 C {lab_pin.sym} -100 90 0 0 {name=l10 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -100 150 0 0 {name=l11 sig_type=std_logic lab=vg}
 T {puts iref at the vbn level} -55 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -100 240 0 0 {name=QG model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -100 240 0 0 {name=QG model=npn13G2 spiceprefix=X Nx="1 selft=0"}
 C {lab_pin.sym} -80 210 0 0 {name=l12 sig_type=std_logic lab=vg}
 C {lab_pin.sym} -120 240 0 1 {name=l13 sig_type=std_logic lab=vg}
 C {lab_pin.sym} -80 270 0 0 {name=l14 sig_type=std_logic lab=eg}
@@ -143,3 +143,11 @@ C {lab_pin.sym} 80 640 0 0 {name=l91 sig_type=std_logic lab=en}
 C {lab_pin.sym} 120 670 0 1 {name=l92 sig_type=std_logic lab=c1q}
 C {lab_pin.sym} 120 640 0 1 {name=l93 sig_type=std_logic lab=gnd}
 T {opens Q1 collector when off, keeps Vce low} 160 600 0 0 0.2 0.2 {}
+T {QG runs without self-heating. At 100 uA it warms by well under 1 K, and
+its thermal node stalled the power-down operating point of the whole LO.} -200 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 800 0 0 {name=MCT model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.45u}
+C {lab_pin.sym} 120 770 0 1 {name=l94 sig_type=std_logic lab=c1q}
+C {lab_pin.sym} 80 800 0 0 {name=l95 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 120 830 0 1 {name=l96 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 120 800 0 1 {name=l97 sig_type=std_logic lab=gnd}
+T {ties Q1 collector to its base when off} 160 760 0 0 0.2 0.2 {}

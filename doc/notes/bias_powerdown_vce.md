@@ -16,6 +16,8 @@ the emitter floats one junction below it.
 ## Fix
 
 An sg13_hv_nmos switch (MC, gate en) now sits between RC and the collector.
-With both switches open the collector floats down to the base level and the
-device sees no voltage across it. The enabled operating point is unchanged,
+A second sg13_hv_nmos on enb (MCT) ties the collector to the base in
+power-down, so the device is a diode with an open emitter and sees no voltage
+from collector to emitter, and its collector node is defined for the
+operating point. The enabled operating point is unchanged,
 since MC drops a few millivolts at 100 uA.

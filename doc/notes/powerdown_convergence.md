@@ -2,23 +2,42 @@
 
 ## Failure
 
-The start-up bench begins in power-down. Its operating point failed with
-"timestep too small" at tt for vtune 1.25 V, and, once vsd was held low in
-power-down, at vtune 0.5 V. gmin stepping and source stepping both failed,
-and the iref node went to nan.
+Every bench that starts with enable low (stress, startup, powerdown) first
+solves the power-down operating point of the whole LO. It failed with
+"timestep too small" in the stress run at slow_cold (2.75 V, -20 C), at
+fast_hot once the tail and sink emitters were tied to vbn, in the start-up run
+at tt with vtune 1.25 V, and later at tt with vtune 0.5 V and in the stress
+run at tt, 2.75 V, band 1. gmin stepping and source stepping both failed,
+ngspice named the vg diode of lo24_bias, and the iref node went to nan. One
+enabled chain run at fast_hot failed the same way.
 
 ## Cause
 
 With enable low the tails, sinks and feeds are open, and a number of nodes
-are defined only by junction leakage of picoamperes. The Newton iteration
-finds no unique solution for them. A shunt of 1 TOhm on every node was not
-enough, and 10 GOhm still failed in the stress bench at tt, 2.75 V, band 1.
+are held only by junction currents of femtoamperes to picoamperes, most of
+all the buffer follower emitters and what is AC-coupled to them at -20 C. A
+plain operating point of the control, bias, VCO, buffer and div1 cells fails
+the same way, and it converges with the buffer removed. A 100 kOhm resistor
+from each follower base to its emitter, or self-heating switched off in the
+followers, did not help.
+
+Every failure named the same device, QG, the always-on 100 uA diode that sets
+vg, whose self-heating node went to NaN during the iteration. Its neighbour
+Q1 made the iref node hard to solve as well. After the power-down stress fix
+(bias_powerdown_vce.md) Q1 had both its collector and its emitter open while
+its base sat on iref, so two nodes hung on the iref node through junctions
+alone.
 
 ## Fix
 
-The simulator option rshunt=1e9 puts 1 GOhm from every node to ground in
-every run. The runs with enable high do not move, and the power-down current
-reads high by the shunt current of the nodes near vcc, a few hundred nA at
-most against the 5 uA limit. On the circuit side, vsd is now held at
-0 V in power-down (see vco_vsd_powerdown.md), so the varactor bias no longer
+An sg13_hv_nmos on enb (MCT) ties Q1's collector to its base in power-down,
+so Q1 is a diode with an open emitter and its collector node is defined. QG
+runs with self-heating off (selft=0 on the instance). At 100 uA it warms by
+well under 1 K, so its operating point does not move. The simulator option
+rshunt=1e12, in the [spice] options of the configuration, puts 1 TOhm from
+every node to ground, about 3 pA a node at 2.75 V. With all three, the five
+cases that had failed converge. Without the QG change one stress case at
+fast_hot still failed, and without MCT a shunt of 1 GOhm was needed, which
+added 1.3 uA to the power-down reading. On the circuit side, vsd is also held
+at 0 V in power-down (vco_vsd_powerdown.md), so the varactor bias no longer
 floats.

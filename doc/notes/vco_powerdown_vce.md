@@ -18,7 +18,7 @@ alive in power-down, so each device holds nearly the whole supply less vbn.
 An sg13_hv_nmos of 1 um on enb (MZT, MZB in lo24_vco, MZ_P, MZ_N in
 lo24_buffer) ties each of these emitters to vbn in power-down, so base and
 emitter sit at one potential and BVCES applies. The transient of the stress
-bench (whole LO, band 0, vtune 0.5 V, with `.options rshunt=1e12`) gives the
+bench (whole LO, band 0, vtune 0.5 V, with a 1 TOhm shunt on every node) gives the
 values below. With enable high the tie is off (gate at 0 V, source at the
 0.35 V degeneration level) and the enabled operating point is unchanged.
 
