@@ -13,7 +13,11 @@
 * vcc carries the LO alone.
 vcc     vcc     0  {vdd}
 vref    vrefsup 0  {vdd}
+* The reference source has 10 MOhm of output resistance, as a real one does.
+* Fed by an ideal source, the iref node is left to junction currents alone
+* while ngspice seeks the operating point, and it failed at fast_hot.
 iref    vrefsup iref 100u
+rref    vrefsup iref 10meg
 vpll    vccpll  0  {vdd}
 venable en_src  0  {vdd}
 renable en_src  enable 1k

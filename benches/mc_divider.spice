@@ -19,7 +19,9 @@
 * ==============================================================================
 vcc     vcc      0  {vdd}
 vref    vrefsup  0  {vdd}
+* reference with 10 MOhm output resistance
 iref    vrefsup  iref  100u
+rref    vrefsup  iref  10meg
 ven     en_src   0  {vdd}
 ren     en_src   en    1k
 venb    enb_src  0  0

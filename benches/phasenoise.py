@@ -34,7 +34,9 @@ CIRCUIT = """* phase noise of the LO
 
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
+* reference with 10 MOhm output resistance
 iref    vrefsup  iref 100u
+rref    vrefsup  iref 10meg
 venable enable   0 {vdd}
 vband   band     0 {band_volts}
 vtune   vt       0 dc {vtune} ac 1

@@ -13,7 +13,9 @@
 * The PLL input model sits on a third supply, since it is not part of the LO.
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
+* reference with 10 MOhm output resistance
 iref    vrefsup  iref 100u
+rref    vrefsup  iref 10meg
 vpll    vccpll   0 {vdd}
 venable en_src   0 0
 renable en_src   enable 1k

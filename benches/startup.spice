@@ -20,7 +20,9 @@
 * vcc carries the LO alone.
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
+* reference with 10 MOhm output resistance
 iref    vrefsup  iref 100u
+rref    vrefsup  iref 10meg
 vpll    vccpll   0 {vdd}
 venable en_src   0 pwl(0 {en_start*vdd} {t_enable} {en_start*vdd} {t_enable+50p} {vdd})
 renable en_src   enable 1k

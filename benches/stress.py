@@ -32,7 +32,9 @@ DECK = """* stress of the whole LO
 
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
+* reference with 10 MOhm output resistance
 iref    vrefsup  iref 100u
+rref    vrefsup  iref 10meg
 vpll    vccpll   0 {vdd}
 venable en_src   0 pwl(0 0 {t_rise} 0 {t_rise_end} {vdd} {t_fall} {vdd} {t_fall_end} 0)
 renable en_src   enable 1k

@@ -11,7 +11,9 @@
 * ==============================================================================
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
+* reference with 10 MOhm output resistance
 iref    vrefsup  iref 100u
+rref    vrefsup  iref 10meg
 venable en_src   0 {vdd}
 renable en_src   enable 1k
 vband   band_src 0 {band_bit*vdd}

@@ -28,8 +28,15 @@ Q1 made the iref node hard to solve as well. After the power-down stress fix
 its base sat on iref, so two nodes hung on the iref node through junctions
 alone.
 
+The bench reference was an ideal current source. It forces 100 uA into the
+iref node whatever the junctions below it do in a trial iteration, and the
+first CI run with the fixes below still failed every operating point at
+fast_hot, enabled or not, on QG.
+
 ## Fix
 
+Every bench feeds iref through a current source with 10 MOhm of output
+resistance, as a real reference has, which converges all the fast_hot cases.
 An sg13_hv_nmos on enb (MCT) ties Q1's collector to its base in power-down,
 so Q1 is a diode with an open emitter and its collector node is defined. QG
 runs with self-heating off (selft=0 on the instance). At 100 uA it warms by
