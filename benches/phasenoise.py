@@ -6,49 +6,27 @@
 # transient, so this is an estimate: noise densities from .noise at the
 # operating point, the carrier from a transient, and Leeson's formula.
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lo24 import measure                                          # noqa: E402
-from lo24.netlist import NetlistError, devices, read_subcircuits  # noqa: E402
-from lo24.waves import WaveformError, read_wrdata                 # noqa: E402
+from lo24 import measure                                    # noqa: E402
+from lo24.bench import BenchError, Conditions, run_ngspice  # noqa: E402
+from lo24.netlist import NetlistError                       # noqa: E402
+from lo24.waves import WaveformError, read_wrdata           # noqa: E402
 
 TARGET_HZ = 24.125e9
 OFFSET_HZ = 1e6
 TANK_Q = 15.0
 BOLTZMANN = 1.380649e-23
-TOP = [("xlo", ["vcc", "0", "vt", "band", "enable", "iref", "vco_p", "vco_n", "div_p", "div_n"], "lo24"),
-       ("xpll", ["vcc", "0", "div_p", "div_n"], "pll_input")]
 
-CIRCUIT = """* phase noise of the LO
-.include {header}
-.include {netlist}
-.include {root}/spice/lo24.spice
-.include {root}/benches/pll_input.spice
-
-vcc     vcc      0 {vdd}
-vref    vrefsup  0 {vdd}
-* reference with 10 MOhm output resistance
-iref    vrefsup  iref 100u
-rref    vrefsup  iref 10meg
-venable enable   0 {vdd}
-vband   band     0 {band_volts}
-vtune   vt       0 dc {vtune} ac 1
-
-xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
-xpll vcc 0 div_p div_n pll_input
-"""
-
+# Trapezoidal rule at 0.5 ps, which reads the tank 0.05% low (Gear 0.22%)
 TRANSIENT = """
 ikick_p xlo.tank_p 0 pwl(0 0 5p 2m 20p 2m 25p 0)
 ikick_n 0 xlo.tank_n pwl(0 0 5p 2m 20p 2m 25p 0)
-.options method=gear maxord=2
 .control
 set wr_singlescale
 set wr_vecnames
@@ -74,15 +52,6 @@ def fail(text):
     sys.exit(f"phasenoise: {text}")
 
 
-def ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error", done.stdout + done.stderr):
-        fail(f"ngspice failed in {name}; see {name}.log")
-    return done.stdout
-
-
 def tank_inductance():
     """Differential inductance of the lumped tank model, the sum of its halves."""
     text = (ROOT / "spice/lo24_ind.spice").read_text()
@@ -90,6 +59,13 @@ def tank_inductance():
     if len(halves) != 2:
         fail("spice/lo24_ind.spice does not hold two inductor halves in pH")
     return sum(float(value) for value in halves) * 1e-12
+
+
+def ngspice(folder, name, text):
+    try:
+        return run_ngspice(folder, name, text)
+    except BenchError as error:
+        fail(str(error))
 
 
 def printed(text, name):
@@ -101,26 +77,18 @@ def printed(text, name):
 
 
 def main():
-    environment = os.environ
     try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-        vdd = float(environment["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        fail(f"signoff environment incomplete: {error}")
-
-    try:
-        cells = read_subcircuits([netlist, ROOT / "spice/lo24.spice", ROOT / "benches/pll_input.spice"])
-        varactors = [found for found in devices(cells, TOP, ("sg13_lv_nmos",)) if found[0].startswith("xlo.xvco.")]
-    except NetlistError as error:
+        conditions = Conditions()
+        varactors = [found for found in conditions.devices(("sg13_lv_nmos",)) if found[0].startswith("xlo.xvco.")]
+    except (BenchError, NetlistError) as error:
         fail(str(error))
     if not varactors:
         fail("no varactor found in lo24_vco")
     vsd = varactors[0][2][2]
+    folder = conditions.folder
 
     def oscillate(band, vtune):
-        text = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, band_volts=band * vdd, vtune=vtune)
-        ngspice(folder, "tran", text + TRANSIENT.format(vsd=vsd))
+        ngspice(folder, "tran", conditions.head("phase noise of the LO", band=band, vtune=vtune) + TRANSIENT.format(vsd=vsd))
         waves = read_wrdata(folder / "tran.txt")
         tank = waves.diff("v(xlo.tank_p)", "v(xlo.tank_n)")
         start = waves.time[-1] - 1.5e-9
@@ -148,7 +116,7 @@ def main():
     except (WaveformError, measure.MeasureError) as error:
         fail(str(error))
 
-    text = CIRCUIT.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, band_volts=band * vdd, vtune=tune)
+    text = conditions.head("phase noise of the LO", band=band, vtune=tune)
     out = ngspice(folder, "noise", text + NOISE.format(vsd=vsd, vg="xlo.vg", f0=f_new, offset=OFFSET_HZ))
     current_density = printed(out, "inoise_spectrum")
     varactor_density = printed(out, "onoise_spectrum")
@@ -157,7 +125,7 @@ def main():
     # noise that .noise refers to the tank, carrier power from the amplitude
     inductance = tank_inductance()
     r_parallel = TANK_Q * 2 * math.pi * f_new * inductance
-    temperature = float(environment.get("SIGNOFF_TEMP", "27")) + 273.15
+    temperature = conditions.temp + 273.15
     noise_factor = current_density ** 2 * r_parallel / (4 * BOLTZMANN * temperature)
     power = amplitude ** 2 / (2 * r_parallel)
     leeson = 2 * noise_factor * BOLTZMANN * temperature / power * (f_new / (2 * TANK_Q * OFFSET_HZ)) ** 2

@@ -2,8 +2,6 @@
 # ------------------------------------------------------------------------------
 # stress.py  HBT collector-emitter and lv oxide stress of the whole LO
 # ------------------------------------------------------------------------------
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,40 +10,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lo24.netlist import NetlistError, devices, read_subcircuits  # noqa: E402
-from lo24.waves import WaveformError, read_wrdata                 # noqa: E402
+from lo24.bench import BenchError, Conditions, run_ngspice  # noqa: E402
+from lo24.netlist import NetlistError                       # noqa: E402
+from lo24.waves import WaveformError, read_wrdata           # noqa: E402
 
 HBT = ("npn13g2",)
 LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-# Only the LO is judged; the PLL input model is the bench's load
-TOP = [("xlo", ["vcc", "0", "vt", "band", "enable", "iref", "vco_p", "vco_n", "div_p", "div_n"], "lo24")]
 
 # Enable low, a rising edge, the LO running, a falling edge and the ring-down
 T_RISE, T_FALL, T_STOP = 1e-9, 9e-9, 11e-9
 ON_WINDOW = (6e-9, 9e-9)
 
-DECK = """* stress of the whole LO
-.include {header}
-.include {netlist}
-.include {root}/spice/lo24.spice
-.include {root}/benches/pll_input.spice
-
-vcc     vcc      0 {vdd}
-vref    vrefsup  0 {vdd}
-* reference with 10 MOhm output resistance
-iref    vrefsup  iref 100u
-rref    vrefsup  iref 10meg
-vpll    vccpll   0 {vdd}
-venable en_src   0 pwl(0 0 {t_rise} 0 {t_rise_end} {vdd} {t_fall} {vdd} {t_fall_end} 0)
-renable en_src   enable 1k
-vband   band_src 0 {band_volts}
-rband   band_src band 1k
-vtune   tune_src 0 {vtune}
-rtune   tune_src vt 1k
-
-xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
-xpll vccpll 0 div_p div_n pll_input
-
+RUN = """
 .options method=gear maxord=2
 .save {saves}
 
@@ -64,39 +40,24 @@ def fail(text):
 
 
 def main():
-    environment = os.environ
     try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header, netlist = environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"]
-        vdd = float(environment["SIGNOFF_VDD"])
-        band = int(float(environment.get("SIGNOFF_BAND", "0")))
-        vtune = float(environment.get("SIGNOFF_VTUNE", "1.25"))
-    except (KeyError, ValueError) as error:
-        fail(f"signoff environment incomplete: {error}")
-
-    try:
-        cells = read_subcircuits([netlist, ROOT / "spice/lo24.spice", ROOT / "benches/pll_input.spice"])
-        hbts = devices(cells, TOP, HBT)
-        mos = devices(cells, TOP, LV_MOS)
-    except NetlistError as error:
+        conditions = Conditions()
+        hbts = conditions.devices(HBT)
+        mos = conditions.devices(LV_MOS)
+    except (BenchError, NetlistError) as error:
         fail(str(error))
     if not hbts:
         fail("no npn13G2 found in the netlist")
 
     nodes = sorted({node for _, _, names in hbts + mos for node in names if node != "0"})
     saves = " ".join(f"v({node})" for node in nodes)
-    deck = DECK.format(header=header, netlist=netlist, root=ROOT, vdd=vdd, band_volts=band * vdd, vtune=vtune,
-                       t_rise=T_RISE, t_rise_end=T_RISE + 50e-12, t_fall=T_FALL, t_fall_end=T_FALL + 50e-12,
-                       t_stop=T_STOP, saves=saves)
-    (folder / "stress.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "stress.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "stress.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        fail(f"ngspice exited with {done.returncode}; see stress.log")
-
+    vdd, folder = conditions.vdd, conditions.folder
+    enable = f"pwl(0 0 {T_RISE} 0 {T_RISE + 50e-12} {vdd} {T_FALL} {vdd} {T_FALL + 50e-12} 0)"
+    deck = conditions.head("stress of the whole LO", enable=enable) + RUN.format(saves=saves, t_stop=T_STOP)
     try:
+        run_ngspice(folder, "stress", deck)
         waves = read_wrdata(folder / "stress.txt")
-    except WaveformError as error:
+    except (BenchError, WaveformError) as error:
         fail(str(error))
 
     def volts(node):

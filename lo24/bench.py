@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------------------
+# bench.py  Whole-LO deck head for the command benches
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from lo24.netlist import devices, read_subcircuits
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The LO as the decks instantiate it; the PLL input model is the bench's load
+LO = ("xlo", ["vcc", "0", "vt", "band", "enable", "iref", "vco_p", "vco_n", "div_p", "div_n"], "lo24")
+
+HEAD = """* {title}
+.include {header}
+.include {netlist}
+.include {root}/spice/lo24.spice
+.include {root}/benches/pll_input.spice
+
+* supplies of the LO, its reference and the PLL input model
+vcc     vcc      0 {vdd}
+vref    vrefsup  0 {vdd}
+iref    vrefsup  iref 100u
+rref    vrefsup  iref 10meg
+vpll    vccpll   0 {vdd}
+
+* controls through 1 kOhm
+venable en_src   0 {enable}
+renable en_src   enable 1k
+vband   band_src 0 {band_volts}
+rband   band_src band 1k
+vtune   tune_src 0 dc {vtune} ac 1
+rtune   tune_src vt 1k
+
+xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
+xpll vccpll 0 div_p div_n pll_input
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+class Conditions:
+    """What signoff tells a command bench through its environment."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.header = environment["SIGNOFF_HEADER"]
+            self.netlist = environment["SIGNOFF_NETLIST"]
+            self.vdd = float(environment["SIGNOFF_VDD"])
+            self.temp = float(environment["SIGNOFF_TEMP"])
+            self.band = int(float(environment.get("SIGNOFF_BAND", "0")))
+            self.vtune = float(environment.get("SIGNOFF_VTUNE", "1.25"))
+        except (KeyError, ValueError) as error:
+            raise BenchError(f"signoff environment incomplete: {error}") from error
+
+    def head(self, title, enable=None, band=None, vtune=None):
+        band = self.band if band is None else band
+        return HEAD.format(title=title, header=self.header, netlist=self.netlist, root=ROOT, vdd=self.vdd,
+                           enable=enable or self.vdd, band_volts=band * self.vdd,
+                           vtune=self.vtune if vtune is None else vtune)
+
+    def devices(self, models):
+        """Instances of these models inside the LO, with ngspice node names."""
+        cells = read_subcircuits([self.netlist, ROOT / "spice/lo24.spice"])
+        return devices(cells, [LO], models)
+
+
+def run_ngspice(folder, name, text):
+    """Run one deck in the bench folder; an error line or exit code raises."""
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*Error", done.stdout + done.stderr):
+        raise BenchError(f"ngspice failed in {name}; see {name}.log")
+    return done.stdout
