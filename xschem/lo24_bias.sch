@@ -151,3 +151,17 @@ C {lab_pin.sym} 80 800 0 0 {name=l95 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 120 830 0 1 {name=l96 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 120 800 0 1 {name=l97 sig_type=std_logic lab=gnd}
 T {ties Q1 collector to its base when off} 160 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 960 0 0 {name=MET model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.45u}
+C {lab_pin.sym} 120 930 0 1 {name=l98 sig_type=std_logic lab=e1}
+C {lab_pin.sym} 80 960 0 0 {name=l99 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 120 990 0 1 {name=l100 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 120 960 0 1 {name=l101 sig_type=std_logic lab=gnd}
+T {ties Q1 emitter to its base when off} 160 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 960 0 0 {name=MEM model=sg13_hv_nmos spiceprefix=X ng=1 m=1 w=1u l=0.45u}
+C {lab_pin.sym} 520 930 0 1 {name=l102 sig_type=std_logic lab=em}
+C {lab_pin.sym} 480 960 0 0 {name=l103 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 520 990 0 1 {name=l104 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 520 960 0 1 {name=l105 sig_type=std_logic lab=gnd}
+T {ties QM emitter to its base when off} 560 920 0 0 0.2 0.2 {}
+T {In power-down every emitter of the cell is tied to its base, so no node
+is left to junction leakage and the operating point stays well posed.} 100 1060 0 0 0.2 0.2 {}

@@ -67,3 +67,9 @@ lifts pg above vcc until the P1 drain junction clamps it, which is harmless.
 
 In power-down vbn rests on RH at the iref pin voltage, within 10 mV of its
 running value at tt and slow_cold and 23 mV below it at fast_hot.
+
+In power-down Q1 and QM have their emitter switches open. Their emitters
+(and Q1's collector, which MC opens) are tied to their own bases by small
+sg13_hv_nmos devices on enb, so neither sees collector-emitter voltage and no
+node of the cell is left to junction leakage (bias_powerdown_vce.md,
+powerdown_convergence.md). QG runs with self-heating off.

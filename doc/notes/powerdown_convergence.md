@@ -36,15 +36,19 @@ fast_hot, enabled or not, on QG.
 ## Fix
 
 Every bench feeds iref through a current source with 10 MOhm of output
-resistance, as a real reference has, which converges all the fast_hot cases.
-An sg13_hv_nmos on enb (MCT) ties Q1's collector to its base in power-down,
-so Q1 is a diode with an open emitter and its collector node is defined. QG
-runs with self-heating off (selft=0 on the instance). At 100 uA it warms by
-well under 1 K, so its operating point does not move. The simulator option
-rshunt=1e12, in the [spice] options of the configuration, puts 1 TOhm from
-every node to ground, about 3 pA a node at 2.75 V. With all three, the five
-cases that had failed converge. Without the QG change one stress case at
-fast_hot still failed, and without MCT a shunt of 1 GOhm was needed, which
-added 1.3 uA to the power-down reading. On the circuit side, vsd is also held
-at 0 V in power-down (vco_vsd_powerdown.md), so the varactor bias no longer
-floats.
+resistance, as a real reference has. In lo24_bias every emitter that its
+switch leaves open in power-down is tied to its own base by an sg13_hv_nmos on
+enb: Q1's emitter (MET) and collector (MCT) to iref, and QM's emitter (MEM)
+to vbn. The cell then has no node that junction leakage alone defines, and
+the enabled operating point does not move, since the ties are off with their
+gates at 0 V. QG runs with self-heating off (selft=0 on the instance), which
+changes nothing at 100 uA. The simulator option rshunt=1e12, in the [spice]
+options of the configuration, puts 1 TOhm from every node to ground, about
+3 pA a node at 2.75 V.
+
+With these, the operating points of every start-up, stress and chain point of
+the sign-off (66 in all, enabled and in power-down, each as a 20 ps run in a
+scratch sweep) converge. Without the two emitter ties one stress point at tt
+still failed, and a larger shunt (1 GOhm) traded convergence for 1.3 uA of
+false power-down current. On the circuit side, vsd is also held at 0 V in
+power-down (vco_vsd_powerdown.md), so the varactor bias no longer floats.
