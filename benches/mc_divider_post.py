@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lo24.measure import MeasureError, crossings, edges_per_cycle, frequency, swing_pp  # noqa: E402
+from lo24.measure import MeasureError, crossings, cycles_per_period, frequency, swing_pp  # noqa: E402
 from lo24.waves import WaveformError, read_wrdata  # noqa: E402
 
 MODULUS = 4
@@ -50,7 +50,7 @@ def judge(time, clock, divided):
         raise WaveformError(f"clock input is not usable: {error}") from error
 
     try:
-        counts = edges_per_cycle(time, clock, divided, start=start)
+        cycles = cycles_per_period(time, clock, divided, start=start)
         divided_hz = frequency(time, divided, start=start)
         swing = swing_pp(time, divided, start=start)
     except MeasureError:
@@ -60,10 +60,21 @@ def judge(time, clock, divided):
     ratio = clock_hz / divided_hz
     expected = (time[-1] - start) * clock_hz / MODULUS
     present = len(crossings(time, divided, start=start))
-    every_cycle = len(counts) >= 2 and all(count == MODULUS for count in counts) and present >= int(expected) - 1
+    every_cycle = len(cycles) >= 2 and all(abs(count - MODULUS) < 0.25 for count in cycles) and present >= int(expected) - 1
     exact = abs(ratio / MODULUS - 1) <= RATIO_TOLERANCE
     divides = int(every_cycle and exact and swing >= MIN_SWING)
     return divides, swing, ratio
+
+
+def lock_time(time, clock, divided):
+    """End of the last cycle that did not span four clock cycles, from 0.5 ns on."""
+    try:
+        cycles = cycles_per_period(time, clock, divided, start=0.5e-9)
+        edges = crossings(time, divided, start=0.5e-9)
+    except MeasureError:
+        return float("nan")
+    wrong = [index for index, count in enumerate(cycles) if abs(count - MODULUS) >= 0.25]
+    return float(edges[wrong[-1] + 1]) if wrong else float(edges[0])
 
 
 def main():
@@ -76,6 +87,7 @@ def main():
     print(f"divides = {divides}")
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"ratio = {ratio:.4f}")
+    print(f"lock_ns = {lock_time(time, clock, divided) * 1e9:.3f}")
 
 
 if __name__ == "__main__":

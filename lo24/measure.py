@@ -92,14 +92,22 @@ def swing_pp(time, value, start=None, stop=None):
 # Division
 # ==============================================================================
 
-def edges_per_cycle(time, fast, slow, start=None, stop=None):
-    """Rising edges of fast counted in each whole cycle of slow."""
+def cycles_per_period(time, fast, slow, start=None, stop=None):
+    """Cycles of fast in each whole cycle of slow, as a real number.
+
+    The phase of fast is interpolated between its rising edges, so a slow edge
+    that falls a fraction of a picosecond either side of a fast edge does not
+    flip a count between 3 and 5.
+    """
     slow_edges = crossings(time, slow, start=start, stop=stop)
     fast_edges = crossings(time, fast, start=start, stop=stop)
-    if len(slow_edges) < 2:
+    if len(fast_edges) < 2:
+        raise MeasureError("the fast signal has no whole cycle in the window")
+    inside = slow_edges[(slow_edges >= fast_edges[0]) & (slow_edges <= fast_edges[-1])]
+    if len(inside) < 2:
         raise MeasureError("the divided signal has no whole cycle in the window")
-    return np.array([np.count_nonzero((fast_edges >= first) & (fast_edges < last))
-                     for first, last in zip(slow_edges[:-1], slow_edges[1:])])
+    phase = np.interp(inside, fast_edges, np.arange(len(fast_edges)))
+    return np.diff(phase)
 
 
 def ratio(time, fast, slow, start=None, stop=None):
@@ -108,9 +116,9 @@ def ratio(time, fast, slow, start=None, stop=None):
 
 
 def divides(time, fast, slow, modulus, start=None, stop=None):
-    """True where every whole cycle of slow holds exactly modulus edges of fast."""
-    counts = edges_per_cycle(time, fast, slow, start, stop)
-    return bool(len(counts) >= 2 and np.all(counts == modulus))
+    """True where every whole cycle of slow spans modulus cycles of fast, within a quarter cycle."""
+    cycles = cycles_per_period(time, fast, slow, start, stop)
+    return bool(len(cycles) >= 2 and np.all(np.abs(cycles - modulus) < 0.25))
 
 
 # ==============================================================================

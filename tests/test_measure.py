@@ -44,6 +44,17 @@ def test_missing_cycle_breaks_division():
     assert not measure.divides(time, fast, slow, 4)
 
 
+def test_divided_edge_on_a_clock_edge_still_divides():
+    # The divided edge sits on a clock edge and wanders by +-0.2 ps from cycle
+    # to cycle, as step noise makes it; a count of edges would read 5 then 3
+    time = np.arange(0, 3e-9, 0.1e-12)
+    clock = np.sin(2 * np.pi * 24.6e9 * time)
+    wander = 0.2e-12 * np.sign(np.sin(2 * np.pi * 3.075e9 * time))
+    divided = np.sin(2 * np.pi * 6.15e9 * (time + wander))
+    assert measure.divides(time, clock, divided, 4)
+    assert np.all(np.abs(measure.cycles_per_period(time, clock, divided) - 4) < 0.02)
+
+
 def test_swapped_edge_changes_phase_by_half_cycle():
     time, value = sine(6e9)
     rising = measure.crossings(time, value, "rise")
