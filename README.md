@@ -43,7 +43,52 @@ The ports of the top cell lo24 are listed below.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification from the sign-off run
+`make check` (signoff run signoff/lo24.toml) on the design machine, dated
+2026-12-19, on the schematic netlists (xschem leaf cells, hand-written upper
+levels, estimated wire loads). Nothing here comes from an extracted layout or
+from the model, which do not exist yet. The typical column is the tt corner
+(2.5 V, 27 C, or 2.75 V for the stress rows, -20 and 85 C for tuning), and the
+worst column is the least margin over every corner and condition that the row
+runs.
+
+| Row | Limit | Typical (tt) | Worst over corners | Where worst | Status |
+|---|---|---|---|---|---|
+| coverage_low | at most 23.90 GHz | 22.48 GHz | 22.94 GHz | fast_hot, 85 C | met |
+| coverage_high | at least 24.35 GHz | 25.66 GHz | 25.42 GHz | slow_cold, -20 C | met |
+| band_overlap | at least 0 MHz | 811 MHz | 669 MHz | slow_cold, 85 C | met |
+| function_typical | 3.99 to 4.01 | 4.0000 | 4.0000 | tt | met |
+| divide_ratio | 3.99 to 4.01 | 4.0000 | 4.0000 | every corner | met |
+| divided_swing | at least 300 mV | 700 mV | 656 mV | fast_hot, band 0, vtune 1.25 V | met |
+| startup | at most 40 ns | 3.8 ns | 3.8 ns | tt, band 1, vtune 2.0 V | met |
+| startup_mid (own row, vtune 1.25 V) | at most 40 ns | 11.3 ns | 11.3 ns | tt, band 1 | met |
+| divider_yield | at least 0.966 | 1 (30 of 30) | 1 (30 of 30) | every corner, 2.25 V, -20 C | met |
+| hbt_vce | at most 1.5 V | 1.29 V | 1.465 V | fast_hot, 2.75 V, power-down | met |
+| lv_oxide | at most 1.3 V | 1.09 V | 1.16 V | slow_cold, 2.75 V, vtune 2.0 V | met |
+| power | at most 95 mW | 71.2 mW | 71.2 mW | tt, band 0 | met |
+| powerdown_current | at most 5 uA | not run at tt | 0.010 uA | fast_hot | met |
+| model_agreement | at most 0.5 % | not measured | not measured | | open, the model is not built |
+| phase_noise (stretch) | at most -97 dBc/Hz | -85.1 dBc/Hz | -85.1 dBc/Hz | tt | missed, estimate |
+
+The benches print further figures beside the rows. At tt the chain bench
+reads a VCO frequency of 23.05 GHz (band 0) and 24.24 GHz (band 1) at vtune
+1.25 V, at least 1.19 V pp differential on vco_p and vco_n (1.02 V at the
+worst corner), and mean clock-pair tail currents of 3.04 to 3.07 mA in div1
+and 1.51 mA in div2. The tune bench reads 0.29 to 0.36 V of tank amplitude per
+side at tt and at least 0.27 V at any corner, a peak varactor gate voltage of
+1.11 V, and a smallest buffer follower current of 0.30 mA (slow_cold, -20 C).
+The stress bench takes hbt_vce as the larger of the enabled time average (at
+most 1.38 V) and the power-down operating point (at most 1.465 V, on the
+driver tail with its emitter tied to its base). Every divider yield sample
+locks within 0.61 ns. The start-up runs with +1 mV and -1 mV on the tank come
+out with VCO phases at least 163 degrees apart at every corner.
+
+The phase-noise estimate is trimmed to 24.125 GHz in band 1 at vtune 1.18 V
+(3.97 GHz/V). Leeson's formula with the tank Q of 15 and a noise factor of
+13.2 from .noise gives -96.8 dBc/Hz, and the low-frequency noise across the
+varactors gives -85.4 dBc/Hz of FM noise, so the varactor bias network, not
+the tank, limits the stretch figure. It is an estimate from .noise, since
+ngspice has no periodic noise analysis.
 
 ## 3 Commands
 
@@ -71,7 +116,10 @@ signoff/pending, which CI prints. The specification's corners and rows are
 in signoff/lo24.limits.toml, an unchanged copy of the locked file, and
 signoff/lo24.toml adds the cells and benches.
 
-CI_TIME
+The whole of CI (`bash .ci/run` on a clean clone, which calls `make check`)
+took 1575 s of wall time on 8 cores on 2026-12-19, of which the sign-off
+runs took 1559 s. Its verdict is SIGNOFF OPEN, because the only failing item,
+model_agreement, is on the open list.
 
 ## 5 Files
 
