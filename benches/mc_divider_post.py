@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lo24.measure import MeasureError, crossings, cycles_per_period, frequency, swing_pp  # noqa: E402
+from lo24.measure import (MeasureError, crossings, cycles_per_period, divided_correctly,  # noqa: E402
+                          frequency, swing_pp)
 from lo24.waves import WaveformError, read_wrdata  # noqa: E402
 
 MODULUS = 4
@@ -60,7 +61,7 @@ def judge(time, clock, divided):
     ratio = clock_hz / divided_hz
     expected = (time[-1] - start) * clock_hz / MODULUS
     present = len(crossings(time, divided, start=start))
-    every_cycle = len(cycles) >= 2 and all(abs(count - MODULUS) < 0.25 for count in cycles) and present >= int(expected) - 1
+    every_cycle = len(cycles) >= 2 and all(divided_correctly(cycles, MODULUS)) and present >= int(expected) - 1
     exact = abs(ratio / MODULUS - 1) <= RATIO_TOLERANCE
     divides = int(every_cycle and exact and swing >= MIN_SWING)
     return divides, swing, ratio
@@ -73,7 +74,7 @@ def lock_time(time, clock, divided):
         edges = crossings(time, divided, start=0.5e-9)
     except MeasureError:
         return float("nan")
-    wrong = [index for index, count in enumerate(cycles) if abs(count - MODULUS) >= 0.25]
+    wrong = [index for index, ok in enumerate(divided_correctly(cycles, MODULUS)) if not ok]
     return float(edges[wrong[-1] + 1]) if wrong else float(edges[0])
 
 

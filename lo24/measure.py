@@ -115,10 +115,19 @@ def ratio(time, fast, slow, start=None, stop=None):
     return frequency(time, fast, start, stop) / frequency(time, slow, start, stop)
 
 
+# A slipped or added cycle moves a divided period by a whole fast cycle
+CYCLE_TOLERANCE = 0.25
+
+
+def divided_correctly(cycles, modulus):
+    """Which divided periods span modulus fast cycles."""
+    return np.abs(np.asarray(cycles) - modulus) < CYCLE_TOLERANCE
+
+
 def divides(time, fast, slow, modulus, start=None, stop=None):
-    """True where every whole cycle of slow spans modulus cycles of fast, within a quarter cycle."""
+    """True where every whole cycle of slow spans modulus cycles of fast."""
     cycles = cycles_per_period(time, fast, slow, start, stop)
-    return bool(len(cycles) >= 2 and np.all(np.abs(cycles - modulus) < 0.25))
+    return bool(len(cycles) >= 2 and np.all(divided_correctly(cycles, modulus)))
 
 
 # ==============================================================================
