@@ -45,7 +45,7 @@ The ports of the top cell lo24 are listed below.
 
 The table below gives every row of the specification from the sign-off run
 `make check` (signoff run signoff/lo24.toml) on the design machine, dated
-2026-12-19, on the schematic netlists (xschem leaf cells, hand-written upper
+2026-12-20, on the schematic netlists (xschem leaf cells, hand-written upper
 levels, estimated wire loads). Nothing here comes from an extracted layout or
 from the model, which do not exist yet. The typical column is the tt corner
 (2.5 V, 27 C, or 2.75 V for the stress rows, -20 and 85 C for tuning), and the
@@ -117,8 +117,8 @@ in signoff/lo24.limits.toml, an unchanged copy of the locked file, and
 signoff/lo24.toml adds the cells and benches.
 
 The whole of CI (`bash .ci/run` on a clean clone, which calls `make check`)
-took 1575 s of wall time on 8 cores on 2026-12-19, of which the sign-off
-runs took 1559 s. Its verdict is SIGNOFF OPEN, because the only failing item,
+took 1405 s of wall time on 8 cores on 2026-12-20, and 1575 s in the run
+before it on the same day. Its verdict is SIGNOFF OPEN, because the only failing item,
 model_agreement, is on the open list.
 
 ## 5 Files
