@@ -6,8 +6,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from lo24 import measure                      # noqa: E402
@@ -32,16 +30,14 @@ def main():
         swing = measure.swing_pp(waves.time, div, start=start)
         vco_swing = measure.swing_pp(waves.time, vco, start=start)
         f_vco = measure.frequency(waves.time, vco, start=start)
-        keep = waves.time >= start
-        span = waves.time[keep][-1] - waves.time[keep][0]
         # The source current of vcc is negative while it supplies the LO
-        power = -float(np.trapezoid(waves["i(vcc)"][keep], waves.time[keep]) / span) * vdd
+        power = -measure.time_average(waves.time, waves["i(vcc)"], start=start) * vdd
         tails = {}
         for stage in ("div1", "div2"):
             # ie flows into the emitter, so a clock pair's tail is -(ie1 + ie2)
             pairs = [-(waves[f"@q.xlo.x{stage}.x{latch}.xq1.qnpn13g2[ie]"] + waves[f"@q.xlo.x{stage}.x{latch}.xq2.qnpn13g2[ie]"])
                      for latch in ("master", "slave")]
-            tails[stage] = min(float(np.trapezoid(pair[keep], waves.time[keep]) / span) for pair in pairs)
+            tails[stage] = min(measure.time_average(waves.time, pair, start=start) for pair in pairs)
     except (WaveformError, measure.MeasureError) as error:
         sys.exit(f"chain_post: {error}")
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lo24.bench import BenchError, Conditions, run_ngspice  # noqa: E402
+from lo24.measure import time_average                        # noqa: E402
 from lo24.netlist import NetlistError                       # noqa: E402
 from lo24.waves import WaveformError, read_wrdata           # noqa: E402
 
@@ -73,7 +74,7 @@ def main():
     worst_on, worst_off = (0.0, ""), (0.0, "")
     for name, _, (collector, _, emitter, _) in hbts:
         vce = volts(collector) - volts(emitter)
-        mean_on = float(np.trapezoid(vce[on], time[on]) / (time[on][-1] - time[on][0]))
+        mean_on = time_average(time, vce, *ON_WINDOW)
         dc_off = float(vce[0])
         worst_on = max(worst_on, (mean_on, name))
         worst_off = max(worst_off, (dc_off, name))

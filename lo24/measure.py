@@ -68,6 +68,12 @@ def frequency(time, value, start=None, stop=None, edge="rise"):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def time_average(time, value, start=None, stop=None):
+    """Mean of value over the window, weighted by the time step."""
+    time, value = _window(time, value, start, stop)
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
 def cycle_swings(time, value, start=None, stop=None):
     """Peak-to-peak value of each whole cycle, rising edge to rising edge."""
     time_w, value_w = _window(time, value, start, stop)
