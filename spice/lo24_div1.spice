@@ -2,8 +2,6 @@
 * lo24_div1.spice  First static divide-by-2 stage
 * ------------------------------------------------------------------------------
 
-.include lo24_div1_wires.spice
-
 .subckt lo24_div1 vcc gnd en enb vrep in_p in_n out_p out_n
 
 * ==============================================================================
@@ -40,7 +38,5 @@ xmb_off   bias  en   vcc   vcc  sg13_hv_pmos  w=0.5u  l=0.45u  ng=1  m=1
 * dummy of the div2 clock input, 20 fF
 xcd_p  mout_p  gnd  cap_cmim  w=3.6u  l=3.6u  m=1
 xcd_n  mout_n  gnd  cap_cmim  w=3.6u  l=3.6u  m=1
-
-xwires  gnd clk_p clk_n mq_p mq_n sq_p sq_n mout_p mout_n  lo24_div1_wires
 
 .ends lo24_div1
