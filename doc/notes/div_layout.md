@@ -1,0 +1,122 @@
+# Divider stage layouts
+
+## 1 Design
+
+Both divider stages are drawn by Magic from layout/lo24_div1.tcl and
+layout/lo24_div2.tcl, which differ only in the device sizes of section 3 of
+div_design.md and the sizes of the MIM capacitors. The procedures they share
+are in layout/lo24_latch.tcl. The HBTs are the kit's npn13G2 cell, the
+resistors rppd, the capacitors cap_cmim and the switches sg13_hv_nmos and
+sg13_hv_pmos, all placed by hand and wired by hand. `make layout` writes
+build/layout/lo24_div1.gds and lo24_div2.gds and the LVS netlists beside
+them, and `make layout-png` draws doc/lo24_div1_layout.png and
+doc/lo24_div2_layout.png.
+
+A vcc band runs across the middle of the stage. The master latch lies above
+it and the slave below it, and the master is the mirror image of the slave
+about the band. Each latch is built on the stage axis, with the p side of
+every pair on the right and the n side on the left.
+
+| Row, from the band outward | Left of the axis (x = -3.3 um) | Right of the axis (x = +3.3 um) |
+|---|---|---|
+| collector loads | R1 (q_n) | R2 (q_p) |
+| data pair | Q3 | Q4 |
+| latching pair | Q5 | Q6 |
+| clock pair | Q1 | Q2 |
+| tail | R3 and the tail switch M1 on the axis | |
+
+The followers Q8 and Q7 sit beside the data pair at x = -10.4 and +10.4 um,
+with their sink resistors and switches below them. The clock coupling
+capacitors and their 2 kOhm bias resistors are at the left (clk_p) and right
+(clk_n) sides of the slave, the bias switches at the left of the band, and
+the master's dummy loads at both sides of the master. The ground rails with
+their substrate taps run along the top and bottom edges and are joined at the
+right edge, and en runs along the left edge.
+
+The metal layers are used as listed below.
+
+| Layer | Use |
+|---|---|
+| Metal1 | device bars, base stubs, substrate taps |
+| Metal2 | emitter lines, vcc band, resistor and switch pads, follower outputs |
+| Metal3 | q columns, data and hold lines to the clock pair, switch bars, bias |
+| Metal4 | clock lines, cross-coupling tracks, enable |
+| Metal5 | collector lines between the latches, MIM bottom plates |
+| TopMetal1 | MIM top plates |
+
+## 2 Matching
+
+The two devices of each pair stand side by side in the same orientation,
+6.6 um apart, and their collector, base and emitter wiring is mirrored
+about the stage axis. The crossings that the circuit needs (the latching
+pair, the master to slave data lines and the slave to master data lines)
+each use two tracks 0.8 um apart, so one side of each crossing is about
+1.6 um longer than the other. clk_p runs down the left side to master Q1 and
+slave Q2, and clk_n down the right side to master Q2 and slave Q1. The two
+clock lines are mirror images about the stage axis except that they swap
+tracks at the clock pairs, and they have the same length.
+
+The table below gives the wiring capacitance of the main nets in the netlist
+of `signoff extract signoff/lo24_div1.toml` and the same for lo24_div2 (Magic,
+capacitance only, extracted layout), run on 2026-12-20. Each figure is the
+sum of every capacitor on the net, to ground and to other nets.
+
+| Net | div1 (fF) | div2 (fF) |
+|---|---|---|
+| clk_p, clk_n | 9.95, 9.95 | 9.07, 9.06 |
+| mq_p, mq_n | 7.73, 8.11 | 7.39, 7.78 |
+| sq_p, sq_n | 7.29, 7.50 | 6.95, 7.17 |
+| mout_p, mout_n | 3.08, 3.08 | 3.08, 3.09 |
+| out_p, out_n | 1.18, 1.18 | 1.18, 1.18 |
+| master data, hold | 3.79, 3.28 | 3.78, 3.28 |
+| master tail, slave tail | 2.58, 2.68 | 2.35, 2.45 |
+
+The coupling between the two sides of a pair is 1.49 fF for mq_p and mq_n,
+0.77 fF for sq_p and sq_n and 0.60 fF for the clock lines, in both stages.
+
+## 3 Area
+
+Each stage measures 68.0 by 84.1 um, or 5719 um2. lo24_div2 keeps the
+outline of lo24_div1 although its coupling capacitors are smaller.
+
+## 4 Nets for probing
+
+Every port and the inner nets below are labelled on drawn metal in the top
+cell. In the netlist of `signoff extract` they keep these names, and the
+clock-pair HBTs are Xmaster_XQ1, Xmaster_XQ2, Xslave_XQ1 and Xslave_XQ2.
+
+| Net | Layer of the label | Name in the extracted netlist |
+|---|---|---|
+| clock bases | Metal4 | clk_p, clk_n |
+| clock base bias | Metal3 | bias |
+| master collectors | Metal3 | mq_p, mq_n |
+| slave collectors | Metal3 | sq_p, sq_n |
+| master follower outputs | Metal2 | mout_p, mout_n |
+| latch tails | Metal2 | xmaster_tail, xslave_tail |
+
+## 5 Results
+
+Both stages were checked with `signoff run signoff/lo24_div1.toml --only
+drc,lvs,pex` and the same for lo24_div2 on 2026-12-20, after `make layout`.
+
+| Check | lo24_div1 | lo24_div2 |
+|---|---|---|
+| drc (KLayout deck) | 0 errors | 0 errors |
+| lvs | match | match |
+| pex | pass, 177.8 fF of wiring | pass, 146.6 fF of wiring |
+
+The density and antenna rules are not run on these cells, and current
+density is not checked. The tail path carries the full tail current on a
+1 um wide line with a row of cuts at each level, and each collector tap has
+two cuts per via level. A whole `signoff run` of either configuration fails
+at the spec check, because it has no bench or row yet. No simulation of an
+extracted stage has been run.
+
+## 6 Planted fault
+
+tests/faults/tail_resistor.patch draws R3 of the slave latch in lo24_div1 at
+0.565 um instead of 1.13 um. It applies to a clean copy and the GDS builds
+and passes DRC, but LVS fails with "xslave/XR3 is rppd W=2 L=1.13 in the
+schematic and W=2 L=0.57 in the layout", and `signoff extract` then refuses
+the stage. LVS in the sign-off tool compares the length of rppd, so this
+slip is caught by lvs and never reaches a row on the extracted stage.
