@@ -46,11 +46,11 @@ ikick_n 0 xlo.tank_n pwl(0 0 5p 2m 20p 2m 25p 0)
 set wr_singlescale
 set wr_vecnames
 save v(vco_p) v(vco_n) v(div_p) v(div_n)
-save @q.xlo.xdiv1.xmaster.xq1.qnpn13g2[ie] @q.xlo.xdiv1.xmaster.xq2.qnpn13g2[ie]
-save @q.xlo.xdiv1.xslave.xq1.qnpn13g2[ie] @q.xlo.xdiv1.xslave.xq2.qnpn13g2[ie]
-save @q.xlo.xdiv2.xmaster.xq1.qnpn13g2[ie] @q.xlo.xdiv2.xmaster.xq2.qnpn13g2[ie]
-save @q.xlo.xdiv2.xslave.xq1.qnpn13g2[ie] @q.xlo.xdiv2.xslave.xq2.qnpn13g2[ie]
+save @q.xlo.xdiv1.xmaster_xq1.qnpn13g2[ie] @q.xlo.xdiv1.xmaster_xq2.qnpn13g2[ie]
+save @q.xlo.xdiv1.xslave_xq1.qnpn13g2[ie] @q.xlo.xdiv1.xslave_xq2.qnpn13g2[ie]
+save @q.xlo.xdiv2.xmaster_xq1.qnpn13g2[ie] @q.xlo.xdiv2.xmaster_xq2.qnpn13g2[ie]
+save @q.xlo.xdiv2.xslave_xq1.qnpn13g2[ie] @q.xlo.xdiv2.xslave_xq2.qnpn13g2[ie]
 save i(vcc)
 tran 1p 6n
-wrdata chain.txt v(vco_p) v(vco_n) v(div_p) v(div_n) i(vcc) @q.xlo.xdiv1.xmaster.xq1.qnpn13g2[ie] @q.xlo.xdiv1.xmaster.xq2.qnpn13g2[ie] @q.xlo.xdiv1.xslave.xq1.qnpn13g2[ie] @q.xlo.xdiv1.xslave.xq2.qnpn13g2[ie] @q.xlo.xdiv2.xmaster.xq1.qnpn13g2[ie] @q.xlo.xdiv2.xmaster.xq2.qnpn13g2[ie] @q.xlo.xdiv2.xslave.xq1.qnpn13g2[ie] @q.xlo.xdiv2.xslave.xq2.qnpn13g2[ie]
+wrdata chain.txt v(vco_p) v(vco_n) v(div_p) v(div_n) i(vcc) @q.xlo.xdiv1.xmaster_xq1.qnpn13g2[ie] @q.xlo.xdiv1.xmaster_xq2.qnpn13g2[ie] @q.xlo.xdiv1.xslave_xq1.qnpn13g2[ie] @q.xlo.xdiv1.xslave_xq2.qnpn13g2[ie] @q.xlo.xdiv2.xmaster_xq1.qnpn13g2[ie] @q.xlo.xdiv2.xmaster_xq2.qnpn13g2[ie] @q.xlo.xdiv2.xslave_xq1.qnpn13g2[ie] @q.xlo.xdiv2.xslave_xq2.qnpn13g2[ie]
 .endc

@@ -34,8 +34,9 @@ def main():
         power = -measure.time_average(waves.time, waves["i(vcc)"], start=start) * vdd
         tails = {}
         for stage in ("div1", "div2"):
-            # ie flows into the emitter, so a clock pair's tail is -(ie1 + ie2)
-            pairs = [-(waves[f"@q.xlo.x{stage}.x{latch}.xq1.qnpn13g2[ie]"] + waves[f"@q.xlo.x{stage}.x{latch}.xq2.qnpn13g2[ie]"])
+            # ie flows into the emitter, so a clock pair's tail is -(ie1 + ie2).
+            # The stages are extracted, which names a latch device xmaster_xq1.
+            pairs = [-(waves[f"@q.xlo.x{stage}.x{latch}_xq1.qnpn13g2[ie]"] + waves[f"@q.xlo.x{stage}.x{latch}_xq2.qnpn13g2[ie]"])
                      for latch in ("master", "slave")]
             tails[stage] = min(measure.time_average(waves.time, pair, start=start) for pair in pairs)
     except (WaveformError, measure.MeasureError) as error:

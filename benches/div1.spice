@@ -40,7 +40,7 @@ cwire_n in_n   0  20f
 * ==============================================================================
 * Stage and its load
 * ==============================================================================
-xbias   vcc    0 en enb iref vbn vg vrep1 vrep2          lo24_bias
+xbias   vcc    0 en enb iref vbn vg vrep1 vrep2 vbt          lo24_bias
 xdut    vccdut 0 en enb vrep1 in_p in_n out_p out_n      lo24_div1
 xload   vcc    0 en enb vrep2 out_p out_n next_p next_n  lo24_div2
 
@@ -48,10 +48,11 @@ xload   vcc    0 en enb vrep2 out_p out_n next_p next_n  lo24_div2
 cwire_out_p  out_p  0  8f
 cwire_out_n  out_n  0  8f
 
-* Settled start: both slaves begin in one state, so the run does not wait
-* for noise to tip a balanced latch
-.ic v(xdut.sq_p)={vdd} v(xdut.sq_n)={vdd - 0.3}
-.ic v(xload.sq_p)={vdd} v(xload.sq_n)={vdd - 0.3}
+* Settled start: a 20 ps pull on one slave collector of each stage sets its
+* loop in one state, so the run does not wait for round-off to tip a balanced
+* latch. An .ic there left no operating point at ss, 2.25 V and 85 C.
+ikick_dut   xdut.sq_n   0  pwl(0 0 5p 0.5m 20p 0.5m 25p 0)
+ikick_load  xload.sq_n  0  pwl(0 0 5p 0.5m 20p 0.5m 25p 0)
 
 .options method=gear maxord=2
 

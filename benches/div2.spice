@@ -43,7 +43,7 @@ cwire_n in_n   0  8f
 * ==============================================================================
 * Stage and its load
 * ==============================================================================
-xbias   vcc    0 en enb iref vbn vg vrep1 vrep2          lo24_bias
+xbias   vcc    0 en enb iref vbn vg vrep1 vrep2 vbt          lo24_bias
 xdut    vccdut 0 en enb vrep2 in_p in_n out_p out_n      lo24_div2
 xdrv    vcc    0 en enb vbn out_p out_n div_p div_n      lo24_driver
 xpll    vccpll 0 div_p div_n                             pll_input
@@ -52,9 +52,10 @@ xpll    vccpll 0 div_p div_n                             pll_input
 cwire_out_p  out_p  0  8f
 cwire_out_n  out_n  0  8f
 
-* Settled start: the slave begins in one state, so the run does not wait for
-* noise to tip a balanced latch
-.ic v(xdut.sq_p)={vdd} v(xdut.sq_n)={vdd - 0.3}
+* Settled start: a 20 ps pull on one slave collector sets the loop in one
+* state, so the run does not wait for round-off to tip a balanced latch. An
+* .ic there left no operating point at ss, 2.25 V and 85 C.
+ikick_dut   xdut.sq_n   0  pwl(0 0 5p 0.5m 20p 0.5m 25p 0)
 
 .options method=gear maxord=2
 

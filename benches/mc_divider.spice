@@ -42,7 +42,7 @@ cwire_n in_n   0  20f
 * ==============================================================================
 * Divider chain and load
 * ==============================================================================
-xbias   vcc 0 en enb iref vbn vg vrep1 vrep2           lo24_bias
+xbias   vcc 0 en enb iref vbn vg vrep1 vrep2 vbt           lo24_bias
 xdiv1   vcc 0 en enb vrep1 in_p  in_n  mid_p mid_n     lo24_div1
 xdiv2   vcc 0 en enb vrep2 mid_p mid_n out_p out_n     lo24_div2
 xdrv    vcc 0 en enb vbn   out_p out_n div_p div_n     lo24_driver
@@ -67,7 +67,7 @@ cwire_out_n  out_n  0  8f
 set wr_singlescale
 set wr_vecnames
 tran 0.5p 5n 0 1p
-wrdata mc_divider.txt v(in_p) v(in_n) v(div_p) v(div_n)
+wrdata mc_divider.txt v(src_p) v(src_n) v(div_p) v(div_n)
 .endc
 
 .end

@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # mc_divider_post.py  Divide-by-four check of one mismatch sample
 # ------------------------------------------------------------------------------
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lo24.measure import (MeasureError, crossings, cycles_per_period, divided_correctly,  # noqa: E402
-                          frequency, swing_pp)
+                          source_division, swing_pp)
 from lo24.waves import WaveformError, read_wrdata  # noqa: E402
 
 MODULUS = 4
@@ -30,7 +31,7 @@ def fail(message):
 def load(folder):
     waves = read_wrdata(folder / "mc_divider.txt")
     time = waves.time
-    clock = waves.diff("v(in_p)", "v(in_n)")
+    clock = waves.diff("v(src_p)", "v(src_n)")
     divided = waves.diff("v(div_p)", "v(div_n)")
     if time[-1] - time[0] < 2 * SETTLE:
         raise WaveformError(f"run covers {(time[-1] - time[0]) * 1e9:.2f} ns, too short to judge")
@@ -40,28 +41,25 @@ def load(folder):
 # ==============================================================================
 # Judgement
 # ==============================================================================
-# A divided output that is flat or has no whole cycle is a sample that fails,
-# not a broken run, so only the clock must be readable here.
+# The clock is the source ahead of the 39 Ohm resistors. A divided output that
+# is flat or has no whole cycle is a sample that fails, not a broken run, so
+# only the source must be readable here.
 
 def judge(time, clock, divided):
     start = time[0] + SETTLE
     try:
-        clock_hz = frequency(time, clock, start=start)
+        ratio, _, every_cycle = source_division(time, clock, divided, MODULUS, start=start)
     except MeasureError as error:
-        raise WaveformError(f"clock input is not usable: {error}") from error
+        raise WaveformError(f"{error} (src_p, src_n)") from error
 
     try:
-        cycles = cycles_per_period(time, clock, divided, start=start)
-        divided_hz = frequency(time, divided, start=start)
         swing = swing_pp(time, divided, start=start)
     except MeasureError:
         window = divided[time >= start]
         return 0, float(window.max() - window.min()), 0.0
+    if not math.isfinite(ratio):
+        return 0, swing, 0.0
 
-    ratio = clock_hz / divided_hz
-    expected = (time[-1] - start) * clock_hz / MODULUS
-    present = len(crossings(time, divided, start=start))
-    every_cycle = len(cycles) >= 2 and all(divided_correctly(cycles, MODULUS)) and present >= int(expected) - 1
     exact = abs(ratio / MODULUS - 1) <= RATIO_TOLERANCE
     divides = int(every_cycle and exact and swing >= MIN_SWING)
     return divides, swing, ratio

@@ -21,6 +21,9 @@ from lo24.waves import WaveformError, read_wrdata           # noqa: E402
 TARGET_HZ = 24.125e9
 OFFSET_HZ = 1e6
 TANK_Q = 15.0
+TRIM_STEPS = 10
+TRIM_TOL = 5e-4
+SLOPE_STEP = 0.02
 BOLTZMANN = 1.380649e-23
 
 # Trapezoidal rule at 0.5 ps, which reads the tank 0.05% low (Gear 0.22%)
@@ -36,12 +39,17 @@ wrdata tran.txt v(xlo.tank_p) v(xlo.tank_n) v({vsd})
 .end
 """
 
+# Each varactor sees its own gate against vsd, and each side moves half the
+# tank, so the FM input is the mean of the two gate-to-vsd voltages. The
+# controlled sources are noiseless and only form that mean for .noise.
 NOISE = """
 itest xlo.tank_p xlo.tank_n dc 0 ac 1
+ehalf_p fm_half 0   {gate_p} {vsd} 0.5
+ehalf_n fm_mean fm_half {gate_n} {vsd} 0.5
 .control
 noise v(xlo.tank_p, xlo.tank_n) itest lin 1 {f0} {f0}
 print inoise_spectrum
-noise v({vsd}, {vg}) vtune lin 1 {offset} {offset}
+noise v(fm_mean) vtune lin 1 {offset} {offset}
 print onoise_spectrum
 .endc
 .end
@@ -85,6 +93,9 @@ def main():
     if not varactors:
         fail("no varactor found in lo24_vco")
     vsd = varactors[0][2][2]
+    gates = sorted({found[2][1] for found in varactors if found[2][0] == vsd})
+    if len(gates) != 2:
+        fail(f"expected the two varactor gates on {vsd}, found {gates}")
     folder = conditions.folder
 
     def oscillate(band, vtune):
@@ -96,28 +107,42 @@ def main():
         return (measure.frequency(waves.time, tank, start=start), measure.swing_pp(waves.time, tank, start=start) / 2,
                 float(waves[f"v({vsd})"][0]))
 
-    # Trim search: the band whose range holds the target, then secant steps
+    # Trim search: the band whose range holds the target, then regula falsi
+    # (Illinois) steps, which keep the target bracketed on the curved ends
+    # of a range where plain secant steps overshoot
     try:
         ends = {band: (oscillate(band, 0.5), oscillate(band, 2.0)) for band in (1, 0)}
         band = next((band for band, (low, high) in ends.items() if low[0] <= TARGET_HZ <= high[0]), None)
         if band is None:
             fail(f"no range holds {TARGET_HZ / 1e9} GHz")
-        (tune_a, (f_a, _, sd_a)), (tune_b, (f_b, _, sd_b)) = (0.5, ends[band][0]), (2.0, ends[band][1])
-        for _ in range(6):
-            tune = tune_a + (TARGET_HZ - f_a) * (tune_b - tune_a) / (f_b - f_a)
-            f_new, amplitude, sd_new = oscillate(band, tune)
-            if abs(f_new / TARGET_HZ - 1) < 5e-4:
+        low, high = [0.5, ends[band][0][0] - TARGET_HZ], [2.0, ends[band][1][0] - TARGET_HZ]
+        kept = None
+        for _ in range(TRIM_STEPS):
+            tune = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1])
+            f_new, amplitude, _ = oscillate(band, tune)
+            error = f_new - TARGET_HZ
+            if abs(error) < TRIM_TOL * TARGET_HZ:
                 break
-            (tune_a, f_a, sd_a), (tune_b, f_b, sd_b) = (tune_b, f_b, sd_b), (tune, f_new, sd_new)
+            side = low if error < 0 else high
+            other = high if side is low else low
+            side[:] = [tune, error]
+            if kept is side:
+                other[1] /= 2
+            kept = side
         else:
-            fail("trim search did not reach the target within 0.05%")
-        slope = (f_new - f_a) / (tune - tune_a) if tune != tune_a else (f_b - f_a) / (tune_b - tune_a)
-        follower = (sd_new - sd_a) / (tune - tune_a) if tune != tune_a else 1.0
+            fail(f"trim search did not reach the target within {TRIM_TOL:.2%}")
+
+        # local slopes from a step either side of the trim point
+        (f_down, _, sd_down), (f_up, _, sd_up) = oscillate(band, tune - SLOPE_STEP), oscillate(band, tune + SLOPE_STEP)
+        slope = (f_up - f_down) / (2 * SLOPE_STEP)
+        follower = (sd_up - sd_down) / (2 * SLOPE_STEP)
     except (WaveformError, measure.MeasureError) as error:
         fail(str(error))
 
-    text = conditions.head("phase noise of the LO", band=band, vtune=tune)
-    out = ngspice(folder, "noise", text + NOISE.format(vsd=vsd, vg="xlo.vg", f0=f_new, offset=OFFSET_HZ))
+    # The tuning source is noiseless here: the loop filter that drives vtune
+    # belongs to the PLL, whose own budget carries its noise.
+    text = conditions.head("phase noise of the LO", band=band, vtune=tune, quiet_tune=True)
+    out = ngspice(folder, "noise", text + NOISE.format(vsd=vsd, gate_p=gates[0], gate_n=gates[1], f0=f_new, offset=OFFSET_HZ))
     current_density = printed(out, "inoise_spectrum")
     varactor_density = printed(out, "onoise_spectrum")
 
@@ -130,14 +155,17 @@ def main():
     power = amplitude ** 2 / (2 * r_parallel)
     leeson = 2 * noise_factor * BOLTZMANN * temperature / power * (f_new / (2 * TANK_Q * OFFSET_HZ)) ** 2
 
-    # FM from low-frequency noise across the varactors (follower, vg line)
-    k_sd = abs(slope / follower) if follower else abs(slope)
+    # FM from low-frequency noise across the varactors (follower, gate feed)
+    if follower < 0.1:
+        fail(f"vsd follows vtune with a gain of {follower:.3f} at the trim point")
+    k_sd = abs(slope / follower)
     fm = (k_sd * varactor_density) ** 2 / (2 * OFFSET_HZ ** 2)
 
     print(f"trim_band = {band}")
     print(f"trim_vtune_v = {tune:.4f}")
     print(f"f_trim_ghz = {f_new / 1e9:.5f}")
     print(f"kvco_mhz_per_v = {slope / 1e6:.1f}")
+    print(f"follower_gain = {follower:.3f}")
     print(f"amplitude_v = {amplitude:.4f}")
     print(f"noise_factor = {noise_factor:.3f}")
     print(f"l_leeson_dbc = {10 * math.log10(leeson):.2f}")

@@ -6,7 +6,7 @@
 
 .param band=0 vtune=1.25
 .param t_enable=0.3n
-.param en_start=0 seed=1 kick=0
+.param seed=1
 
 * Seed charge per side for 1 mV across the tank: half a millivolt on the
 * 0.35 pF of one side, delivered in 2 ps, well inside a quarter period
@@ -24,7 +24,7 @@ vref    vrefsup  0 {vdd}
 iref    vrefsup  iref 100u
 rref    vrefsup  iref 10meg
 vpll    vccpll   0 {vdd}
-venable en_src   0 pwl(0 {en_start*vdd} {t_enable} {en_start*vdd} {t_enable+50p} {vdd})
+venable en_src   0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
 renable en_src   enable 1k
 vband   band_src 0 {band*vdd}
 rband   band_src band 1k
@@ -37,11 +37,15 @@ rtune   tune_src vt 1k
 xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
 xpll vccpll 0 div_p div_n pll_input
 
-* Tank seed at the enable edge, or a large kick for the settled reference run
-iseed_p xlo.tank_p 0 pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps+kick} {t_enable+2p} {seed_amps+kick} {t_enable+2.5p} 0)
-iseed_n 0 xlo.tank_n pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps+kick} {t_enable+2p} {seed_amps+kick} {t_enable+2.5p} 0)
+* Tank seed at the enable edge, charging tank_p up and tank_n down
+iseed_p 0 xlo.tank_p pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps} {t_enable+2p} {seed_amps} {t_enable+2.5p} 0)
+iseed_n xlo.tank_n 0 pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps} {t_enable+2p} {seed_amps} {t_enable+2.5p} 0)
 
-.options method=gear maxord=2
+* Trapezoidal rule held at 1.5 ps. Its frequency error (about 0.4%) stays
+* within 0.02% from 3 ns to the end of the run, and the settle time comes out
+* within one divided cycle of a 0.5 ps run (doc/notes/startup_bench_time.md).
+.options method=trap
+.save v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
 
 * ngspice -b runs the control block before any .tran card and then the card
 * as well, so the one analysis is started from the control block
@@ -49,26 +53,16 @@ iseed_n 0 xlo.tank_n pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps+kick} {t_en
 set wr_singlescale
 set wr_vecnames
 
-* settled reference: enabled from the start and kicked
-alterparam en_start=1
-alterparam kick=20m
-reset
-tran 1p 6n
-wrdata reference.txt v(vco_p) v(vco_n) v(div_p) v(div_n)
-destroy all
-
-* wake-up with +1 mV and with -1 mV
-alterparam en_start=0
-alterparam kick=0
-alterparam seed=1
-reset
-tran 1p 42n
+* wake-up with +1 mV, to 42 ns so that the last 3 ns is the settled reference
+tran 1.5p 42n 0 1.5p
 wrdata plus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
+rusage time
 destroy all
 
-* The opposite seed only has to show its phase, so it runs a shorter time
+* The opposite seed only has to show its phase, read at 8 ns
 alterparam seed=-1
 reset
-tran 1p 12n
+tran 1.5p 9n 0 1.5p
 wrdata minus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
+rusage time
 .endc

@@ -5,6 +5,7 @@
 .include ../spice/lo24_wires.spice
 
 .param band_bit=0 tune_v=0.5
+.param iref_ua=100
 
 * ==============================================================================
 * Supplies and inputs
@@ -12,7 +13,7 @@
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
 * reference with 10 MOhm output resistance
-iref    vrefsup  iref 100u
+iref    vrefsup  iref {iref_ua * 1u}
 rref    vrefsup  iref 10meg
 venable en_src   0 {vdd}
 renable en_src   enable 1k
@@ -25,8 +26,8 @@ rtune   tune_src vt 1k
 * Blocks under test and load
 * ==============================================================================
 xctrl   vcc 0 enable band en enb bank                  lo24_ctrl
-xbias   vcc 0 en enb iref vbn vg vrep1 vrep2           lo24_bias
-xvco    vcc 0 en enb vbn vg vt bank tank_p tank_n      lo24_vco
+xbias   vcc 0 en enb iref vbn vg vrep1 vrep2 vbt           lo24_bias
+xvco    vcc 0 en enb vbt vg vt bank tank_p tank_n      lo24_vco
 xbuffer vcc 0 en enb vbn tank_p tank_n vco_p vco_n     lo24_buffer
 xdiv1   vcc 0 en enb vrep1 vco_p vco_n half_p half_n   lo24_div1
 
@@ -54,9 +55,9 @@ foreach band 0 1
     alterparam tune_v = $tune
     reset
     save v(tank_p) v(tank_n) v(vco_p) v(vco_n) v(xvco.gate_p) v(xvco.gate_n) v(xvco.vsd)
-    save @q.xbuffer.xqf_p.qnpn13g2[ie] @q.xbuffer.xqf_n.qnpn13g2[ie]
+    save @q.xbuffer.xqf_p.qnpn13g2[ie] @q.xbuffer.xqf_n.qnpn13g2[ie] v(xvco.tail) v(vbt) v(xvco.base_p) v(xvco.base_n)
     tran 0.5p 2n 0 0.5p
-    wrdata tune_b{$band}_v{$tune}.txt v(tank_p) v(tank_n) v(vco_p) v(vco_n) v(xvco.gate_p) v(xvco.gate_n) v(xvco.vsd) @q.xbuffer.xqf_p.qnpn13g2[ie] @q.xbuffer.xqf_n.qnpn13g2[ie]
+    wrdata tune_b{$band}_v{$tune}.txt v(tank_p) v(tank_n) v(vco_p) v(vco_n) v(xvco.gate_p) v(xvco.gate_n) v(xvco.vsd) @q.xbuffer.xqf_p.qnpn13g2[ie] @q.xbuffer.xqf_n.qnpn13g2[ie] v(xvco.tail) v(vbt) v(xvco.base_p) v(xvco.base_n)
     destroy all
   end
 end

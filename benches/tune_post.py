@@ -56,11 +56,19 @@ def range_end(path):
     # ie flows into the emitter, so the follower's own current is -ie.
     followers = [-waves[f"@q.xbuffer.xqf_{side}.qnpn13g2[ie]"][keep] for side in "pn"]
 
+    # The tail's collector rides on the core emitters, its base on vbt. Each
+    # core collector is its own tank side, its base the cross-coupled node.
+    tail_vcb = waves.diff("v(xvco.tail)", "v(vbt)")
+    core_vbc = max(float((waves[f"v(xvco.base_{side})"] - waves[f"v(tank_{side})"])[keep].max()) for side in "pn")
+
     vco = waves.diff("v(vco_p)", "v(vco_n)")
     return {"hertz": hertz, "swing_min": min(swings), "swing_max": max(swings),
             "gate_peak": max(gate.max() for gate in gates), "oxide": oxide,
             "follower_min": min(current.min() for current in followers),
-            "vco_pp": measure.swing_pp(waves.time, vco, start=start)}
+            "vco_pp": measure.swing_pp(waves.time, vco, start=start),
+            "tail_vcb_mean": measure.time_average(waves.time, tail_vcb, start=start),
+            "tail_vcb_min": float(tail_vcb[keep].min()),
+            "core_vbc_max": core_vbc}
 
 
 def checked_end(path):
@@ -92,6 +100,9 @@ def main():
     print(f"vg_peak_v = {max(end['gate_peak'] for end in ends.values()):.4f}")
     print(f"oxide_peak_v = {max(end['oxide'] for end in ends.values()):.4f}")
     print(f"buffer_imin_ma = {min(end['follower_min'] for end in ends.values()) * 1e3:.4f}")
+    print(f"tail_vcb_mean_v = {min(end['tail_vcb_mean'] for end in ends.values()):.4f}")
+    print(f"tail_vcb_min_v = {min(end['tail_vcb_min'] for end in ends.values()):.4f}")
+    print(f"core_vbc_max_v = {max(end['core_vbc_max'] for end in ends.values()):.4f}")
     print(f"vco_swing_min_mv = {min(end['vco_pp'] for end in ends.values()) * 1e3:.1f}")
 
 

@@ -10,11 +10,14 @@ lo24 design review
 ==========
 
 The plan was reviewed twice before any circuit existed, both times by hand
-calculation from the kit's model cards and with nothing simulated. The table
-below keeps each failing case with its severity, the fix that the design
-carries, and the run that covers it. A run named here is a bench of
-``signoff/lo24.toml``. Where no run covers a finding yet, the last column says
-so.
+calculation from the kit's model cards and with nothing simulated (DR and SR
+rows). The landed schematic circuit was then reviewed a third time from its
+netlists and waveforms, with cases that the sign-off does not run, and every
+block's shortest bench was run once at the crossed corners (CR rows). The
+table below keeps each failing case with its severity, the fix that the
+design carries, and the run that covers it. A run named here is a bench of
+``signoff/lo24.toml`` unless it names a stage configuration. Where no run
+covers a finding yet, the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +81,14 @@ so.
      - minor
      - Bias lines stay alive in power-down and enable switches the mirror
        emitter legs.
-     - startup with +1 mV and -1 mV, printing the phase between the two runs
+     - startup with +1 mV and -1 mV, printing the phase between the two runs.
+       With the stages extracted the two phases are 130 to 149 degrees apart
+       in band 1 (tt and slow_cold, vtune 1.25 V) against 164 degrees with
+       the schematic stages, because the enable chain brings the tail about
+       0.6 ns after the pin while the seed has decayed to a few percent, and
+       the layout's small input asymmetry then kicks the tank as hard. The
+       start is set by the circuit, not by round-off, and the start-up rows
+       are met.
    * - DR8
      - Holding every HBT base low in power-down is impossible, since tank
        and latch-load bases sit at vcc.
@@ -111,10 +121,12 @@ so.
        simulate the schematic dividers, so a layout that loses the ratio,
        the swing or the yield could ship.
      - serious
-     - Not built yet. When the stages are drawn, chain and mc_divider must
-       include both extracted stages from the same CI run and fail if either
-       is absent.
-     - not covered yet (the layout is pending)
+     - Both stages are drawn, and signoff/lo24.toml lists them with their
+       layouts, so every bench of the whole LO simulates their extraction
+       from the same run, and a row fails where a layout is missing.
+     - chain, startup, mc_divider, stress, powerdown, wake and bandswitch on
+       the extracted stages; lo24_div1 and lo24_div2 configurations (drc,
+       lvs, pex, a ratio and a swing row each)
    * - SR3
      - The start-up row runs only at vtune 0.5 and 2.0 V, on the flat parts
        of the C-V curve, where a residue on the varactor bias costs little
@@ -125,6 +137,148 @@ so.
        against a separately settled run at the same point, within 0.1% over
        eight divided cycles. V_G is driven from a low-impedance point.
      - startup_mid (own row at vtune 1.25 V); startup
+   * - SR4
+     - The separately settled run of SR3 is read at 6 ns and still drifts.
+       It reads 0.04 to 0.09% above the late frequency of the 42 ns wake-up
+       run (0.036 and 0.039% at tt, vtune 1.25 V), so settling is judged on
+       a slow tail, and an offset of 0.1% would fail an LO that has settled.
+     - serious
+     - The settled frequency and swing are the last 3 ns of the wake-up run
+       itself. They count only if that window is within 0.01% of the same
+       window 10 ns earlier and divides the VCO by four, else settle_ns is
+       nan. The 0.1% window, eight cycles and 90% swing are unchanged. At
+       tt, vtune 1.25 V, settle_ns moves from 10.58 and 11.40 ns to 8.84 and
+       9.44 ns (schematic).
+     - startup and startup_mid print settled_drift_pct and settled_ratio;
+       tests of startup_post.py with a drifting and a divide-by-3 wake-up
+   * - SR5
+     - The yield judgement takes its clock from in_p and in_n, behind the
+       39 Ohm source resistors. With no drive (tt, 2.25 V, -20 C, nominal
+       devices) the chain runs free at 22.65 GHz, 8.1 mV pp of kickback at
+       90.6 GHz on the input reads as the clock, and the sample prints
+       divides = 1 at a ratio of 4.0003.
+     - serious
+     - The deck writes src_p and src_n ahead of the resistors, and the
+       judgement takes its clock from them through source_division in
+       lo24/measure.py. A source without whole cycles stops the script with
+       an error.
+     - mc_divider (divider_yield); tests on tests/cases/free_running.txt and
+       on a chain running free beside a driven source
+   * - SR6
+     - The start-up rows take 63% of the CPU time of a sign-off run. Each of
+       the 18 runs simulates 60 ns of the whole LO with Gear at 1 ps (a 6 ns
+       reference, the 42 ns and a 12 ns wake-up), 162 to 179 CPU seconds at
+       tt, which leaves little of the 30 minutes of CI for the extracted
+       stages and later benches.
+     - serious
+     - The reference run is dropped (SR4), the -1 mV run stops at 9 ns, and
+       the trapezoidal rule runs at a fixed 1.5 ps step, whose settle time
+       lies within one divided cycle of a 0.5 ps run. A run takes 77 to
+       101 CPU seconds at tt (schematic), with 39% fewer Newton iterations.
+     - CPU time printed by rusage in each start-up run log; CI wall time in
+       the README
+   * - CR1
+     - A band change while the LO runs. Turning the bank off leaves the
+       channel charge of MB on bank_p and bank_n, which 21 kOhm to ground
+       held. At tt they fell to -1.47 V, the junctions conducted, MB turned
+       on again, the tank amplitude fell from 0.33 to 0.21 V and the
+       frequency took 12.7 ns to come within 0.1%. Turning it on pushed the
+       nodes to +1.22 V.
+     - serious
+     - A local inverter drives bank_dc, the complement of bank, and RK_P and
+       RK_N (2 kOhm) tie the nodes to it, so they rest at 0 V with the bank
+       on and at vcc with it off. MB's gate follows bank_dc through an RC
+       delay and three inverters, 4 ns later on turn-off and 2 ns later on
+       turn-on, so the nodes move first and the channel charge leaves
+       through RK. The lowest node is -0.12 V and settling takes at most
+       5.3 ns (slow_cold, schematic). The smallest amplitude is still 0.14
+       to 0.20 V, 39 to 47% below the steady swing, mostly because MTB
+       drops the tail step before the bank has switched.
+     - bandswitch at every corner (band_change_settle, bank_node_low); it
+       also prints the smallest tank amplitude and the highest bank node
+   * - CR2
+     - With enable low at fast_hot and 2.75 V, the driver tail QT held
+       1.465 V from collector to emitter, and the VCO tail and buffer sinks
+       1.43 to 1.44 V, 35 mV under the limit. Their emitters are tied to
+       vbn, which rested at the iref pin voltage.
+     - minor
+     - RA and R1 are each 1 kOhm longer, so the iref pin sits about 0.1 V
+       above the running vbn with the master current unchanged, and vbn is
+       tied to the iref pin in power-down (CR3). The largest power-down Vce
+       at fast_hot is 1.375 V, on QT.
+     - stress at every corner (hbt_vce), which prints vce_off_max_v
+   * - CR3
+     - The power-down ties pulled vbn down by 0.29 to 0.38 V when enable
+       fell, and RH restored it with a time constant of 0.23 to 0.57 us.
+       After 200 ns of sleep vbn was 156 to 225 mV below its level after a
+       long sleep, and 101 to 187 mV below it 1 and 4 ns after the wake.
+     - minor
+     - A transmission gate (MVT, MVP) replaces RH and ties vbn to the iref
+       pin in power-down, and MPG holds pg at vcc, so every wake starts from
+       the same bias. After 200 ns of sleep vbn differs by at most 0.9 mV
+       before the wake and 3.0 mV after it (schematic).
+     - powerdown at every corner (wake_bias_shift)
+
+   * - CR4
+     - Phase noise estimated at -85.1 dBc/Hz against the -97 dBc/Hz stretch
+       limit. Each range tuned about twice what coverage needs (0.9 to
+       1.3 GHz of margin), the vtune follower ran at 31 uA with 10.6 nV/rtHz
+       of flicker noise, and the estimate left out the gate resistors.
+     - stretch
+     - Ranges cut to coverage with 263 and 329 MHz of margin at the worst
+       locked or crossed corner, follower 80 by 1 um at 0.25 mA, 1 kOhm gate
+       feed, 50 Ohm core emitter resistors, both gates counted. Three
+       attempts and the final figure are in doc/notes/vco_phase_noise.md.
+     - phasenoise (phase_noise, stretch); tune at every corner
+   * - CR5
+     - At slow_cold the VCO tail's base-collector junction was forward-biased
+       by 0.15 to 0.2 V in steady state, with Vce down to 0.61 V.
+     - serious
+     - The tail has its own line vbt with 0.06 V of degeneration, and the
+       core bases sit at 2 Vbe + 0.58 (vcc - 2 Vbe) from a divider on two
+       diodes, so the tail keeps headroom at 2.25 V, -20 C and stays under
+       1.5 V Vce at 2.75 V, 85 C (doc/notes/vco_tail_headroom.md).
+     - tune prints tail_vcb_mean_v and tail_vcb_min_v (own row tail_headroom
+       at every corner); stress (hbt_vce)
+   * - CR6
+     - With iref 10% high at slow_cold the buffer follower's smallest
+       current fell to about 66 uA (band 1, vtune 2.0 V), near the cut-off
+       that DR6 fixed.
+     - serious
+     - Buffer sinks of 5 mA per side with RC 42 Ohm, so the follower keeps
+       at least 0.78 mA at every locked and crossed corner with iref 90 and
+       110 uA (doc/notes/buffer_sink.md).
+     - tune with iref_ua 90 and 110 (own row buffer_current at every corner)
+   * - CR7
+     - For about 2 ns after enable the divider runs free at about three times
+       its output frequency into the PLL input. With too little drive the
+       chain runs free with full swing (near 76 GHz of input at tt and
+       68 GHz at slow_cold), so a weak VCO shows as a wrong divided
+       frequency. At slow_cold the chain divides inputs from about 5 GHz up.
+     - note
+     - No change. The behaviour is stated for the datasheet.
+     - not covered by a row (datasheet text)
+   * - CR8
+     - Crossed corner ss, bcs passives, wcs HBTs, 2.25 V, 85 C: div1 swung
+       300 mV and div2 would not start its transient. The replica of each
+       stage lost 13% of its current to clock-pair base current at low beta,
+       and the 10 um bias pass switch dropped 75 mV. An .ic on the slave
+       left no operating point there.
+     - serious
+     - Replica currents tripled (450 and 225 uA) with their resistors
+       scaled to the same vrep at tt, the pass switch widened to 40 um in
+       both layouts, and the stage benches set the slave with a 20 ps current
+       pull instead of an .ic (doc/notes/layout_bias_switch.md,
+       doc/notes/div_bias_replica.md).
+     - div1 and div2 in their stage configurations; the crossed corner runs
+       of doc/notes/crossed_corners.md
+   * - CR9
+     - The planted short tail resistor was meant to pass LVS and show only
+       after extraction, but LVS compares the drawn rppd length here.
+     - note
+     - The fault entry names lvs, which reports the slave R3 at 0.57 um
+       against 1.13 um.
+     - lo24_div1 configuration (fault tail_resistor)
 
 2 Power-down stress
 ===================

@@ -137,9 +137,9 @@ proc lo24::hvnmos {x y fingers width} {
     place $cell $x $y
 }
 
-proc lo24::hvpmos {x y width} {
+proc lo24::hvpmos {x y fingers width} {
     set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos \
-        w $width l 0.45 nf 1 topc 1 guard 1]
+        w $width l 0.45 nf $fingers topc 1 guard 1]
     place $cell $x $y
 }
 
@@ -386,7 +386,7 @@ namespace eval lo24 {
     variable x_cap  17.5
     variable y_cap  -15.0
     variable y_dum  10.0
-    variable x_on   -24.5
+    variable x_on   -23.25
     variable x_off  -29.8
     variable x_edge 33.5
 }
@@ -490,25 +490,35 @@ proc lo24::stage {master slave clock} {
     label_net bias m3 8.0 -0.15 9.0 0.15
 
     # ----- bias switches
-    # xmb_on passes vrep to the bias node, xmb_off pulls it to vcc when off
-    hvpmos $x_on 0 10
-    hvpmos $x_off 0 0.5
-    cut via2 [expr {$x_on + 0.415}] 0
-    cut via2 [expr {$x_on - 0.415}] 3.0
-    hwire m3 [expr {$x_on - 0.415}] [expr {-$x_edge + 0.5}] 3.0
+    # xmb_on passes vrep to the bias node, xmb_off pulls it to vcc when off.
+    # The Metal2 strips of xmb_on are 0.83 um apart, with vrep on the outer
+    # and middle ones and bias on the two between.
+    hvpmos $x_on 0 4 10
+    hvpmos $x_off 0 1 0.5
+    foreach strip {-2 0 2} {
+        cut via2 [expr {$x_on + $strip * 0.83}] 3.0
+    }
+    foreach strip {-1 1} {
+        cut via2 [expr {$x_on + $strip * 0.83}] 0
+    }
+    hwire m3 [expr {$x_on + 1.66}] [expr {-$x_edge + 0.5}] 3.0
     label_net vrep m3 [expr {-$x_edge + 0.5}] 2.85 [expr {-$x_edge + 1.5}] 3.15 1
-    rect m2 [expr {$x_on - 0.115}] 5.075 [expr {$x_on + 0.115}] 6.2
-    rect m2 [expr {$x_on - 0.3}] 5.9 [expr {$x_on + 0.3}] 6.5
-    rect m2 [expr {$x_on - 0.115}] -5.965 [expr {$x_on + 0.115}] -5.075
+
+    # xmb_on gate pads joined at both ends, 0.21 um clear of the strips
+    rect m2 [expr {$x_on - 1.36}] 5.18 [expr {$x_on + 1.36}] 5.5
+    rect m2 [expr {$x_on - 1.36}] -5.5 [expr {$x_on + 1.36}] -5.18
+    rect m2 [expr {$x_on - 0.3}] 5.18 [expr {$x_on + 0.3}] 6.5
     cut via2 $x_on 6.2
     hwire m3 $x_on [expr {-$x_edge + 0.5}] 6.2
     label_net enb m3 [expr {-$x_edge + 0.5}] 6.05 [expr {-$x_edge + 1.5}] 6.35 1
 
     # body rings and xmb_off source to the vcc band
-    rect m2 -22.7 -0.6 -13.4 0.6
-    rect m1 [expr {$x_on + 0.845}] -0.3 -22.7 0.3
-    via -22.9 0 1 2
-    rect m1 [expr {$x_off + 0.845}] -0.5 [expr {$x_on - 0.845}] 0.1
+    # The Metal1 ring of xmb_on starts 2.09 um either side of its centre.
+    set ring 2.09
+    rect m2 [expr {$x_on + 2.45}] -0.6 -13.4 0.6
+    rect m1 [expr {$x_on + $ring}] -0.3 [expr {$x_on + 2.85}] 0.3
+    via [expr {$x_on + 2.65}] 0 1 2
+    rect m1 [expr {$x_off + 0.845}] -0.5 [expr {$x_on - $ring}] 0.1
     rect m2 [expr {$x_off + 0.315}] -0.22 [expr {$x_off + 1.35}] 0.22
     via [expr {$x_off + 1.15}] 0 1 2
 

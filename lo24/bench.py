@@ -32,7 +32,7 @@ renable en_src   enable 1k
 vband   band_src 0 {band_volts}
 rband   band_src band 1k
 vtune   tune_src 0 dc {vtune} ac 1
-rtune   tune_src vt 1k
+rtune   tune_src vt 1k{tune_noise}
 
 xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
 xpll vccpll 0 div_p div_n pll_input
@@ -58,11 +58,12 @@ class Conditions:
         except (KeyError, ValueError) as error:
             raise BenchError(f"signoff environment incomplete: {error}") from error
 
-    def head(self, title, enable=None, band=None, vtune=None):
+    def head(self, title, enable=None, band=None, vtune=None, quiet_tune=False):
+        """Deck head; quiet_tune makes the tuning source resistor noiseless."""
         band = self.band if band is None else band
         return HEAD.format(title=title, header=self.header, netlist=self.netlist, root=ROOT, vdd=self.vdd,
                            enable=enable or self.vdd, band_volts=band * self.vdd,
-                           vtune=self.vtune if vtune is None else vtune)
+                           vtune=self.vtune if vtune is None else vtune, tune_noise=" noisy=0" if quiet_tune else "")
 
     def devices(self, models):
         """Instances of these models inside the LO, with ngspice node names."""

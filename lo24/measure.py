@@ -136,6 +136,34 @@ def divides(time, fast, slow, modulus, start=None, stop=None):
     return bool(len(cycles) >= 2 and np.all(divided_correctly(cycles, modulus)))
 
 
+def source_division(time, source, divided, modulus, start=None, stop=None):
+    """Division of divided against the source that drives the divider.
+
+    Pass the source ahead of its series resistance, not the divider input:
+    with no drive, latch kickback on the input reads as a clock at exactly
+    the ratio of a free-running chain. A source with no whole cycle raises
+    MeasureError. A divided signal without whole cycles is a failed division.
+
+    Returns (ratio, cycles, correct): source over divided frequency, source
+    cycles in each divided cycle, and whether every divided cycle spans
+    modulus source cycles with no divided cycle missing from the window.
+    """
+    try:
+        source_hz = frequency(time, source, start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"source is not usable as a clock: {error}") from error
+    time_w, _ = _window(time, source, start, stop)
+    try:
+        cycles = cycles_per_period(time, source, divided, start, stop)
+        divided_hz = frequency(time, divided, start, stop)
+        present = len(crossings(time, divided, start=start, stop=stop))
+    except MeasureError:
+        return float("nan"), np.array([]), False
+    expected = (time_w[-1] - time_w[0]) * source_hz / modulus
+    correct = bool(len(cycles) >= 2 and np.all(divided_correctly(cycles, modulus)) and present >= int(expected) - 1)
+    return float(source_hz / divided_hz), cycles, correct
+
+
 # ==============================================================================
 # Settling and phase
 # ==============================================================================
@@ -198,3 +226,48 @@ def tuning_figures(points):
     everything = bands[0] + bands[1]
     return {"f_low": min(everything), "f_high": max(everything),
             "overlap": max(bands[0]) - min(bands[1])}
+
+
+# ==============================================================================
+# Band change
+# ==============================================================================
+
+def band_change(time, plus, minus, switch, final, rel_tol, window=32):
+    """Settling, smallest amplitude and final frequency of a tank after a band change.
+
+    The frequency of the differential tank voltage is taken over window
+    cycles and judged against its mean over the last final seconds of the
+    run. Settling counts from switch and is None when the frequency has not
+    held within rel_tol before that last stretch, or drifts across it by more
+    than a quarter of rel_tol, since the run is then too short to tell.
+    Amplitude is half the peak-to-peak value of each cycle on either side.
+    """
+    time, plus = np.asarray(time, float), np.asarray(plus, float)
+    minus = np.asarray(minus, float)
+    if plus.shape != minus.shape:
+        raise MeasureError("the two tank sides differ in length")
+    end = time[-1] if len(time) else 0.0
+    if end - final <= switch:
+        raise MeasureError("the run ends before its final stretch begins after the switch")
+
+    tank = plus - minus
+    tail = end - final
+    hertz = frequency(time, tank, start=tail)
+    early = frequency(time, tank, start=tail, stop=tail + final / 2)
+    late = frequency(time, tank, start=tail + final / 2)
+    settle = None
+    if abs(early / late - 1) <= rel_tol / 4:
+        swing = float(cycle_swings(time, tank, start=tail).min())
+        settle = settle_time(time, tank, hertz, rel_tol, swing / 4, start=switch, window=window)
+        if settle is not None and switch + settle > tail:
+            settle = None
+
+    amplitude = min(float(cycle_swings(time, side, start=switch).min()) / 2 for side in (plus, minus))
+    return {"hertz": hertz, "settle": settle, "amplitude": amplitude}
+
+
+def lowest(time, values, start=None):
+    """Lowest value that any of the waveforms reaches from start on."""
+    if not values:
+        raise MeasureError("no waveform given")
+    return min(float(_window(time, value, start, None)[1].min()) for value in values)

@@ -11,12 +11,12 @@
 * Control and bias
 * ==============================================================================
 xctrl   vcc gnd enable band en enb bank                        lo24_ctrl
-xbias   vcc gnd en enb iref vbn vg vrep1 vrep2                 lo24_bias
+xbias   vcc gnd en enb iref vbn vg vrep1 vrep2 vbt             lo24_bias
 
 * ==============================================================================
 * Oscillator and buffer
 * ==============================================================================
-xvco    vcc gnd en enb vbn vg vtune bank tank_p tank_n         lo24_vco
+xvco    vcc gnd en enb vbt vg vtune bank tank_p tank_n         lo24_vco
 xbuffer vcc gnd en enb vbn tank_p tank_n vco_p vco_n           lo24_buffer
 
 * ==============================================================================

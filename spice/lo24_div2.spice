@@ -27,8 +27,9 @@ xrb_n  clk_n  bias  gnd  rppd  w=1u  l=7.5u  m=1  b=0
 
 * In power-down the bias node is cut from vrep and pulled to vcc, so the
 * clock bases rise with the rest of the stack and no HBT is left with the
-* supply across it.
-xmb_on    vrep  enb  bias  vcc  sg13_hv_pmos  w=10u   l=0.45u  ng=1  m=1
+* supply across it. xmb_on is sized for the base current of the clock pairs
+* at ss, 85 C and 2.25 V.
+xmb_on    vrep  enb  bias  vcc  sg13_hv_pmos  w=40u   l=0.45u  ng=4  m=1
 xmb_off   bias  en   vcc   vcc  sg13_hv_pmos  w=0.5u  l=0.45u  ng=1  m=1
 
 * ==============================================================================

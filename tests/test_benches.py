@@ -57,8 +57,24 @@ def test_divider_judge_fails(case):
     assert judge(time, clock, divided)[0] == 0
 
 
+def test_divider_judge_fails_a_chain_running_free_beside_its_source():
+    judge = load("mc_divider_post").judge
+    time, clock, divided = divider_waves(out_hz=7.3e9)
+    divides, swing, _ = judge(time, clock, divided)
+    assert divides == 0
+    assert swing == pytest.approx(0.7, rel=0.02)
+
+
+def test_divider_post_fails_an_undriven_free_running_chain(tmp_path):
+    (tmp_path / "mc_divider.txt").write_text((ROOT / "tests/cases/free_running.txt").read_text())
+    done = subprocess.run([sys.executable, ROOT / "benches/mc_divider_post.py", tmp_path], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "divides = 1" not in done.stdout
+    assert "src_p" in done.stderr
+
+
 def test_divider_post_fails_on_garbled_file(tmp_path):
-    (tmp_path / "mc_divider.txt").write_text("time v(in_p) v(in_n) v(div_p) v(div_n)\n0 1 2\nabc\n")
+    (tmp_path / "mc_divider.txt").write_text("time v(src_p) v(src_n) v(div_p) v(div_n)\n0 1 2\nabc\n")
     done = subprocess.run([sys.executable, ROOT / "benches/mc_divider_post.py", tmp_path], capture_output=True, text=True)
     assert done.returncode != 0
     assert "garbled" in done.stderr
@@ -79,7 +95,7 @@ def test_chain_post_reports_ratio_and_swing(tmp_path, lower):
     for stage, amps in (("div1", 3e-3), ("div2", 1.5e-3)):
         for latch in ("master", "slave"):
             for device in (1, 2):
-                tails.append(f"@q.xlo.x{stage}.x{latch}.xq{device}.qnpn13g2[ie]")
+                tails.append(f"@q.xlo.x{stage}.x{latch}_xq{device}.qnpn13g2[ie]")
                 currents.append(np.full_like(time, -amps * shares[latch] / 2))
     supply = np.full_like(time, -28e-3)
     write(tmp_path / "chain.txt", ["time", "v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)", "i(vcc)", *tails],
@@ -108,15 +124,18 @@ def test_chain_post_fails_without_waveform(tmp_path):
 # ==============================================================================
 
 TUNE_VECTORS = ["time", "v(tank_p)", "v(tank_n)", "v(vco_p)", "v(vco_n)", "v(xvco.gate_p)", "v(xvco.gate_n)",
-                "v(xvco.vsd)", "@q.xbuffer.xqf_p.qnpn13g2[ie]", "@q.xbuffer.xqf_n.qnpn13g2[ie]"]
+                "v(xvco.vsd)", "@q.xbuffer.xqf_p.qnpn13g2[ie]", "@q.xbuffer.xqf_n.qnpn13g2[ie]",
+                "v(xvco.tail)", "v(vbt)", "v(xvco.base_p)", "v(xvco.base_n)"]
 
 
-def write_tune_point(path, hertz, amplitude=0.3):
+def write_tune_point(path, hertz, amplitude=0.3, tail=1.0, base=2.2):
+    """One range end: tail and base set the tail Vcb (tail - 0.9 V) and the core Vbc."""
     time = np.arange(0, 2e-9, STEP)
     wave = amplitude * np.sin(2 * np.pi * hertz * time)
     current = -3e-3 * (1 + 0.5 * np.sin(2 * np.pi * hertz * time))
     write(path, TUNE_VECTORS, [time, 2.5 + wave, 2.5 - wave, 1.6 + wave, 1.6 - wave, 0.8 + wave / 2, 0.8 - wave / 2,
-                               np.full_like(time, 0.4), current, current])
+                               np.full_like(time, 0.4), current, current, tail + wave / 4, np.full_like(time, 0.9),
+                               base - wave / 2, base + wave / 2])
 
 
 def run_tune(folder):
@@ -140,6 +159,20 @@ def test_tune_post_range_figures(tmp_path, swap):
     assert float(figures["overlap_mhz"]) == pytest.approx(expected, abs=15)
 
 
+@pytest.mark.parametrize("worst", [(0, "0.5"), (1, "2.0")])
+def test_tune_post_headroom_takes_the_worst_end(tmp_path, worst):
+    points = {(0, "0.5"): 22.4e9, (0, "2.0"): 24.3e9, (1, "0.5"): 23.5e9, (1, "2.0"): 25.7e9}
+    for (band, tune), hertz in points.items():
+        low = (band, tune) == worst
+        write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", hertz, tail=0.85 if low else 1.0,
+                         base=2.4 if low else 2.2)
+    done, figures = run_tune(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["tail_vcb_mean_v"]) == pytest.approx(-0.05, abs=2e-3)
+    # tank side at 2.5 - 0.3 against a base at 2.4 + 0.15 at the same instant
+    assert float(figures["core_vbc_max_v"]) == pytest.approx(0.35, abs=5e-3)
+
+
 def test_tune_post_fails_on_missing_point(tmp_path):
     for band, tune in ((0, "0.5"), (0, "2.0"), (1, "0.5")):
         write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", 24e9)
@@ -153,3 +186,99 @@ def test_tune_post_fails_on_dead_tank(tmp_path):
         write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", 24e9, amplitude=0.01)
     done, _ = run_tune(tmp_path)
     assert done.returncode != 0
+
+
+# ==============================================================================
+# startup
+# ==============================================================================
+
+STARTUP_VECTORS = ["time", "v(xlo.tank_p)", "v(xlo.tank_n)", "v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)"]
+STARTUP_STEP = 2e-12
+
+
+def write_wake(path, length, divided_hz, modulus=4, sign=1.0):
+    """A wake-up from enable at 0.3 ns, with the divided frequency given as a function of time."""
+    time = np.arange(0, length, STARTUP_STEP)
+    phase = 2 * np.pi * np.cumsum(divided_hz(time)) * STARTUP_STEP
+    grown = np.clip((time - 0.3e-9) / 2e-9, 0.003, 1.0) * (time > 0.3e-9)
+    tank = sign * 0.6 * grown * np.sin(modulus * phase)
+    divided = 0.6 * np.clip((time - 1e-9) / 1e-9, 0, 1) * np.sin(phase - 0.5)
+    write(path, STARTUP_VECTORS, [time, 2.5 + tank / 2, 2.5 - tank / 2, 1.6 + tank, 1.6 - tank,
+                                  2.0 + divided / 2, 2.0 - divided / 2])
+
+
+def run_startup(folder):
+    done = subprocess.run([sys.executable, ROOT / "benches/startup_post.py"], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+    return done, dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+
+
+def settling(time):
+    # 1% low at enable, decaying with 2 ns, so the mean over 8 cycles is within
+    # 0.1% from 4.0 ns after enable
+    return 6e9 * (1 - 0.01 * np.exp(-np.clip(time - 0.3e-9, 0, None) / 2e-9))
+
+
+def test_startup_post_settles_against_its_own_end(tmp_path):
+    write_wake(tmp_path / "plus.txt", 42e-9, settling)
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
+    done, figures = run_startup(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["f_div_settled_ghz"]) == pytest.approx(6.0, rel=1e-5)
+    assert float(figures["settled_ratio"]) == pytest.approx(4.0, rel=1e-4)
+    assert 3.8 < float(figures["settle_ns"]) < 4.2
+    assert float(figures["seed_plus_mv"]) > 0 > float(figures["seed_minus_mv"])
+    assert float(figures["vco_phase_apart_deg"]) == pytest.approx(180, abs=1)
+    assert figures["phases_opposite"] == "1"
+
+
+def test_startup_post_refuses_a_run_still_drifting(tmp_path):
+    # 0.2% over the run: against its own end this would read settled near 21 ns
+    write_wake(tmp_path / "plus.txt", 42e-9, lambda time: 6e9 * (1 + 0.002 * time / 42e-9))
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
+    done, figures = run_startup(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert abs(float(figures["settled_drift_pct"])) > 0.04
+    assert figures["settle_ns"] == "nan"
+
+
+def test_startup_post_refuses_a_wrong_ratio(tmp_path):
+    write_wake(tmp_path / "plus.txt", 42e-9, settling, modulus=3)
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, modulus=3, sign=-1.0)
+    done, figures = run_startup(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["settled_ratio"]) == pytest.approx(3.0, rel=1e-3)
+    assert figures["settle_ns"] == "nan"
+
+
+def test_startup_post_reports_a_tank_not_grown(tmp_path):
+    write_wake(tmp_path / "plus.txt", 42e-9, settling)
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-0.3)
+    done, figures = run_startup(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["phases_opposite"] == "0"
+    assert "vco_phase_apart_deg" not in figures
+
+
+@pytest.mark.parametrize("case", ["short", "short_minus", "no_minus", "garbled"])
+def test_startup_post_fails_on_bad_input(tmp_path, case):
+    write_wake(tmp_path / "plus.txt", 30e-9 if case == "short" else 42e-9, settling)
+    if case != "no_minus":
+        write_wake(tmp_path / "minus.txt", 6e-9 if case == "short_minus" else 9e-9, settling, sign=-1.0)
+    if case == "garbled":
+        (tmp_path / "minus.txt").write_text(" ".join(STARTUP_VECTORS) + "\n0 2.5 2.5\nnot a number\n")
+    done, figures = run_startup(tmp_path)
+    assert done.returncode != 0
+    assert "settle_ns" not in figures
+
+
+def test_startup_post_fails_on_a_dead_wake_up(tmp_path):
+    write_wake(tmp_path / "plus.txt", 42e-9, settling)
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
+    lines = (tmp_path / "plus.txt").read_text().splitlines()
+    flat = [lines[0]] + [" ".join(line.split()[:1] + ["2.5", "2.5", "1.6", "1.6", "2.0", "2.0"]) for line in lines[1:]]
+    (tmp_path / "plus.txt").write_text("\n".join(flat) + "\n")
+    done, figures = run_startup(tmp_path)
+    assert done.returncode != 0
+    assert "no settled oscillation" in done.stderr
+    assert "settle_ns" not in figures

@@ -164,3 +164,54 @@ def test_settle_window_catches_small_frequency_error():
     late = 0.5 * np.sin(phase)
     settled = measure.settle_time(time, late, 6e9, 0.001, 0.3, window=8)
     assert settled is not None and 10.5e-9 < settled < 12.2e-9
+
+
+# ==============================================================================
+# Division against the source
+# ==============================================================================
+
+def source_and_divided(divided_hz, length=4e-9):
+    time = np.arange(0, length, STEP)
+    source = 0.5 * np.sin(2 * np.pi * 24.6e9 * time)
+    divided = 0.35 * np.sin(2 * np.pi * divided_hz * time - 0.7)
+    return time, source, divided
+
+
+def test_source_division_of_a_quarter():
+    time, source, divided = source_and_divided(6.15e9)
+    ratio, cycles, correct = measure.source_division(time, source, divided, 4, start=1e-9)
+    assert correct
+    assert ratio == pytest.approx(4.0, rel=1e-4)
+    assert np.all(np.abs(cycles - 4) < 0.01)
+
+
+@pytest.mark.parametrize("divided_hz", [12.3e9, 7.3e9, 3.075e9])
+def test_source_division_fails_off_a_quarter(divided_hz):
+    # a halved chain, a chain running free and one divided too far
+    time, source, divided = source_and_divided(divided_hz)
+    ratio, _, correct = measure.source_division(time, source, divided, 4, start=1e-9)
+    assert not correct
+    assert abs(ratio - 4) > 0.5
+
+
+def test_source_division_catches_a_missing_divided_cycle():
+    time, source, divided = source_and_divided(6.15e9)
+    divided = np.where((time > 2.5e-9) & (time < 2.5e-9 + 1 / 6.15e9), -0.35, divided)
+    assert not measure.source_division(time, source, divided, 4, start=1e-9)[2]
+
+
+def test_source_division_fails_on_a_flat_divided_output():
+    time, source, _ = source_and_divided(6.15e9)
+    ratio, cycles, correct = measure.source_division(time, source, np.full_like(time, 0.01), 4)
+    assert not correct and len(cycles) == 0 and np.isnan(ratio)
+
+
+def test_undriven_free_running_chain_is_not_divided():
+    waves = read_wrdata(CASES / "free_running.txt")
+    loaded = waves.diff("v(in_p)", "v(in_n)")
+    source = waves.diff("v(src_p)", "v(src_n)")
+    divided = waves.diff("v(div_p)", "v(div_n)")
+    # The kickback on the loaded input reads as a clock four times the output
+    assert measure.divides(waves.time, loaded, divided, 4)
+    with pytest.raises(MeasureError):
+        measure.source_division(waves.time, source, divided, 4)

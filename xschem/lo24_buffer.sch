@@ -23,26 +23,26 @@ C {lab_pin.sym} 20 -80 0 0 {name=l2 sig_type=std_logic lab=in_p}
 C {lab_pin.sym} 60 -50 0 1 {name=l3 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 60 -80 0 1 {name=l4 sig_type=std_logic lab=gnd}
 T {two emitters, 6 mA peak} 190 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 60 0 0 {name=RC_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=6u l=1.12u}
+C {sg13g2_pr/rppd.sym} 60 60 0 0 {name=RC_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=6u l=0.70u}
 C {lab_pin.sym} 60 30 0 1 {name=l5 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 60 90 0 1 {name=l6 sig_type=std_logic lab=sink_p}
-T {60 Ohm, sink Vce under 1.5 V} 210 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 40 190 0 0 {name=QS_P model=npn13G2 spiceprefix=X Nx=7}
+T {42 Ohm, sink Vce under 1.5 V} 210 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 40 190 0 0 {name=QS_P model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 60 160 0 1 {name=l7 sig_type=std_logic lab=sink_p}
 C {lab_pin.sym} 20 190 0 0 {name=l8 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 60 220 0 1 {name=l9 sig_type=std_logic lab=sink_e_p}
 C {lab_pin.sym} 60 190 0 1 {name=l10 sig_type=std_logic lab=gnd}
-T {3.5 mA, seven vbn units} 190 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 330 0 0 {name=RE_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=6u l=1.86u}
+T {5 mA, ten vbn units} 190 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 330 0 0 {name=RE_P model=rppd spiceprefix=X body=gnd b=0 m=1 w=6u l=1.21u}
 C {lab_pin.sym} 60 300 0 1 {name=l11 sig_type=std_logic lab=sink_e_p}
 C {lab_pin.sym} 60 360 0 1 {name=l12 sig_type=std_logic lab=sink_sw_p}
-T {92 Ohm, 700/7 less switch} 210 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 460 0 0 {name=MS_P model=sg13_hv_nmos spiceprefix=X w=240u l=0.45u ng=48 m=1}
+T {64 Ohm, 700/10 less switch} 210 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 460 0 0 {name=MS_P model=sg13_hv_nmos spiceprefix=X w=330u l=0.45u ng=66 m=1}
 C {lab_pin.sym} 60 430 0 1 {name=l13 sig_type=std_logic lab=sink_sw_p}
 C {lab_pin.sym} 20 460 0 0 {name=l14 sig_type=std_logic lab=en}
 C {lab_pin.sym} 60 490 0 1 {name=l15 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 60 460 0 1 {name=l16 sig_type=std_logic lab=gnd}
-T {8 Ohm on} 190 450 0 0 0.2 0.2 {}
+T {6 Ohm on} 190 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 40 590 0 0 {name=MZ_P model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 60 560 0 1 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 20 590 0 0 {name=l18 sig_type=std_logic lab=enb}
@@ -56,26 +56,26 @@ C {lab_pin.sym} 620 -80 0 0 {name=l22 sig_type=std_logic lab=in_n}
 C {lab_pin.sym} 660 -50 0 1 {name=l23 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 660 -80 0 1 {name=l24 sig_type=std_logic lab=gnd}
 T {two emitters, 6 mA peak} 790 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 60 0 0 {name=RC_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=6u l=1.12u}
+C {sg13g2_pr/rppd.sym} 660 60 0 0 {name=RC_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=6u l=0.70u}
 C {lab_pin.sym} 660 30 0 1 {name=l25 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 660 90 0 1 {name=l26 sig_type=std_logic lab=sink_n}
-T {60 Ohm, sink Vce under 1.5 V} 810 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 640 190 0 0 {name=QS_N model=npn13G2 spiceprefix=X Nx=7}
+T {42 Ohm, sink Vce under 1.5 V} 810 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 640 190 0 0 {name=QS_N model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 660 160 0 1 {name=l27 sig_type=std_logic lab=sink_n}
 C {lab_pin.sym} 620 190 0 0 {name=l28 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 660 220 0 1 {name=l29 sig_type=std_logic lab=sink_e_n}
 C {lab_pin.sym} 660 190 0 1 {name=l30 sig_type=std_logic lab=gnd}
-T {3.5 mA, seven vbn units} 790 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 330 0 0 {name=RE_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=6u l=1.86u}
+T {5 mA, ten vbn units} 790 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 330 0 0 {name=RE_N model=rppd spiceprefix=X body=gnd b=0 m=1 w=6u l=1.21u}
 C {lab_pin.sym} 660 300 0 1 {name=l31 sig_type=std_logic lab=sink_e_n}
 C {lab_pin.sym} 660 360 0 1 {name=l32 sig_type=std_logic lab=sink_sw_n}
-T {92 Ohm, 700/7 less switch} 810 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 460 0 0 {name=MS_N model=sg13_hv_nmos spiceprefix=X w=240u l=0.45u ng=48 m=1}
+T {64 Ohm, 700/10 less switch} 810 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 460 0 0 {name=MS_N model=sg13_hv_nmos spiceprefix=X w=330u l=0.45u ng=66 m=1}
 C {lab_pin.sym} 660 430 0 1 {name=l33 sig_type=std_logic lab=sink_sw_n}
 C {lab_pin.sym} 620 460 0 0 {name=l34 sig_type=std_logic lab=en}
 C {lab_pin.sym} 660 490 0 1 {name=l35 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 660 460 0 1 {name=l36 sig_type=std_logic lab=gnd}
-T {8 Ohm on} 790 450 0 0 0.2 0.2 {}
+T {6 Ohm on} 790 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 590 0 0 {name=MZ_N model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
 C {lab_pin.sym} 660 560 0 1 {name=l37 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 620 590 0 0 {name=l38 sig_type=std_logic lab=enb}
@@ -83,8 +83,8 @@ C {lab_pin.sym} 660 620 0 1 {name=l39 sig_type=std_logic lab=sink_e_n}
 C {lab_pin.sym} 660 590 0 1 {name=l40 sig_type=std_logic lab=gnd}
 T {ties emitter to base when off} 790 580 0 0 0.2 0.2 {}
 T {RC drops 0.21 V, so the sink stays under 1.5 V Vce at 2.75 V and 85 C.
-Each sink carries 3.5 mA, because with 3 mA the follower current fell to
-0.05 mA on the falling edge at slow_cold and -20 C.
+Each sink carries 5 mA, so the follower keeps 0.3 mA on its falling edge
+with iref 10% high. With 3.5 mA it fell to 0.16 mA at slow_cold and -20 C.
 The sink degeneration is the 0.35 V of the vbn contract. A 0.5 V drop would
 need a sink Vbe 0.15 V below that of the vbn master.
 In power-down the sink collectors float near vcc, so MZ ties each emitter

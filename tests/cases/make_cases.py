@@ -31,5 +31,16 @@ rows[17] = rows[17].split()[0]
 rows[30] = "1.2e-11 nan?"
 (HERE / "garbled.txt").write_text("time v(clk)\n" + "\n".join(rows) + "\n")
 
+# Undriven divider chain that runs free: the source is a flat level, the
+# divider input carries 5 mV pp of latch kickback at four times the divided
+# frequency, and the output swings fully at a frequency of its own
+time = np.arange(0, 4e-9, 2e-12)
+level = np.full_like(time, 1.35)
+free_hz = 7.3e9
+kickback = 1.25e-3 * np.sin(2 * np.pi * 4 * free_hz * time)
+out = 0.175 * np.sin(2 * np.pi * free_hz * time - 0.7)
+write("free_running.txt", ["time", "v(src_p)", "v(src_n)", "v(in_p)", "v(in_n)", "v(div_p)", "v(div_n)"],
+      np.column_stack([time, level, level, level + kickback, level - kickback, 2.0 + out, 2.0 - out]))
+
 (HERE / "empty.txt").write_text("")
 (HERE / "header_only.txt").write_text("time v(clk)\n")

@@ -41,9 +41,8 @@ The ports of both latch cells are listed below in netlist order.
 | out_p, out_n | output | emitter-follower outputs of q_p and q_n |
 
 The stages use the fixed port order vcc, gnd, en, enb, vrep, in_p, in_n,
-out_p, out_n. The estimated wire loads of the latch nodes inside a stage are
-kept in spice/lo24_div1_wires.spice and spice/lo24_div2_wires.spice, which
-the stage files include.
+out_p, out_n. Both stages are drawn (div_layout.md), so the benches simulate
+their extraction and the stage files carry no estimated wire loads.
 
 ## 3 Sizes
 
@@ -63,6 +62,7 @@ resistance.
 | clock coupling (cap_cmim) | 218 fF, 12 x 12 um | 97 fF, 8 x 8 um |
 | clock bias (rppd) | 2 kOhm, w 1 um, l 7.5 um | 2 kOhm, w 1 um, l 7.5 um |
 | master dummy (cap_cmim) | 20 fF, div2 input | 20 fF, driver input estimate |
+| bias pass switch (sg13_hv_pmos) | 40 um / 0.45 um, 4 fingers | 40 um / 0.45 um, 4 fingers |
 
 ## 4 Replica bias
 
@@ -79,6 +79,11 @@ at tt with a 1.0 V pp clock.
 |---|---|---|---|
 | vrep1 | 150 uA | 4.85 kOhm, l 18.5 um | 24 |
 | vrep2 | 75 uA | 9.37 kOhm, l 36 um | 23.4 |
+
+The replicas now carry three times these currents, 450 uA through 1.48 kOhm
+and 225 uA through 2.87 kOhm, which give the same vrep at tt, so that the
+clock-pair base current stays under 5% of the replica current at low beta
+(div_bias_replica.md).
 
 ## 5 Results
 

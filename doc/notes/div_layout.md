@@ -33,6 +33,13 @@ the master's dummy loads at both sides of the master. The ground rails with
 their substrate taps run along the top and bottom edges and are joined at the
 right edge, and en runs along the left edge.
 
+The pass switch xmb_on (vrep to bias) is centred at x = -23.25 um on the
+band and has four fingers of 10 um. vrep is taken from its outer and middle
+Metal2 strips and bias from the other two, each on a Metal3 line across the
+device. Its gate pads are joined by a Metal2 bar at each end, 0.21 um clear
+of the strips, and enb reaches the upper bar. xmb_off stands to its left at
+x = -29.8 um.
+
 The metal layers are used as listed below.
 
 | Layer | Use |
@@ -56,28 +63,31 @@ slave Q2, and clk_n down the right side to master Q2 and slave Q1. The two
 clock lines are mirror images about the stage axis except that they swap
 tracks at the clock pairs, and they have the same length.
 
-The table below gives the wiring capacitance of the main nets in the netlist
-of `signoff extract signoff/lo24_div1.toml` and the same for lo24_div2 (Magic,
-capacitance only, extracted layout), run on 2026-12-20. Each figure is the
-sum of every capacitor on the net, to ground and to other nets.
+The table below gives the wiring capacitance of the main nets in the
+extracted netlists of the sign-off runs of section 5 (Magic, capacitance
+only, extracted layout, 2026-12-20). Each figure is the sum of every
+capacitor on the net, to ground and to other nets.
 
 | Net | div1 (fF) | div2 (fF) |
 |---|---|---|
-| clk_p, clk_n | 9.95, 9.95 | 9.07, 9.06 |
+| clk_p, clk_n | 9.96, 9.95 | 9.07, 9.06 |
 | mq_p, mq_n | 7.73, 8.11 | 7.39, 7.78 |
 | sq_p, sq_n | 7.29, 7.50 | 6.95, 7.17 |
-| mout_p, mout_n | 3.08, 3.08 | 3.08, 3.09 |
+| mout_p, mout_n | 3.08, 3.09 | 3.08, 3.09 |
 | out_p, out_n | 1.18, 1.18 | 1.18, 1.18 |
 | master data, hold | 3.79, 3.28 | 3.78, 3.28 |
 | master tail, slave tail | 2.58, 2.68 | 2.35, 2.45 |
+| bias | 14.09 | 14.09 |
 
 The coupling between the two sides of a pair is 1.49 fF for mq_p and mq_n,
 0.77 fF for sq_p and sq_n and 0.60 fF for the clock lines, in both stages.
 
 ## 3 Area
 
-Each stage measures 68.0 by 84.1 um, or 5719 um2. lo24_div2 keeps the
-outline of lo24_div1 although its coupling capacitors are smaller.
+Each stage measures 68.0 by 84.1 um, or 5719 um2 (lo24_div1.area_um2 and
+lo24_div2.area_um2 of 5718.8 in the runs of section 5). The four-finger pass
+switch fits inside the outline. lo24_div2 keeps the outline of lo24_div1
+although its coupling capacitors are smaller.
 
 ## 4 Nets for probing
 
@@ -96,21 +106,32 @@ clock-pair HBTs are Xmaster_XQ1, Xmaster_XQ2, Xslave_XQ1 and Xslave_XQ2.
 
 ## 5 Results
 
-Both stages were checked with `signoff run signoff/lo24_div1.toml --only
-drc,lvs,pex` and the same for lo24_div2 on 2026-12-20, after `make layout`.
+Both stages were signed off on 2026-12-20, after `make layout`, with
+`signoff run signoff/lo24_div1.toml --out build/run/layout/div1 -j 2` and
+the same for lo24_div2. Both runs ended SIGNOFF PASS. The checks gave the
+results below.
 
 | Check | lo24_div1 | lo24_div2 |
 |---|---|---|
 | drc (KLayout deck) | 0 errors | 0 errors |
-| lvs | match | match |
-| pex | pass, 177.8 fF of wiring | pass, 146.6 fF of wiring |
+| lvs | 40 devices and 9 ports match | 40 devices and 9 ports match |
+| pex | 186.4 fF of wiring | 155.1 fF of wiring |
+| fault tail_resistor | caught by lvs | not listed |
+
+The stage rows of those runs are simulated on the extracted netlist, at the
+three corners of the configuration, as given in the next table.
+
+| Row | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| div1_ratio | 2.0 | 2.0 | 2.0 | 1.99 to 2.01 |
+| div1_swing (mV) | 632.1 | 618.8 | 611.5 | at least 400 |
+| div2_ratio | 2.0 | 2.0 | 2.0 | 1.99 to 2.01 |
+| div2_swing (mV) | 567.6 | 583.1 | 529.4 | at least 400 |
 
 The density and antenna rules are not run on these cells, and current
 density is not checked. The tail path carries the full tail current on a
 1 um wide line with a row of cuts at each level, and each collector tap has
-two cuts per via level. A whole `signoff run` of either configuration fails
-at the spec check, because it has no bench or row yet. No simulation of an
-extracted stage has been run.
+two cuts per via level. Mismatch is not simulated in these configurations.
 
 ## 6 Planted fault
 
@@ -119,4 +140,7 @@ tests/faults/tail_resistor.patch draws R3 of the slave latch in lo24_div1 at
 and passes DRC, but LVS fails with "xslave/XR3 is rppd W=2 L=1.13 in the
 schematic and W=2 L=0.57 in the layout", and `signoff extract` then refuses
 the stage. LVS in the sign-off tool compares the length of rppd, so this
-slip is caught by lvs and never reaches a row on the extracted stage.
+slip is caught by lvs and never reaches a row on the extracted stage. The
+patch was last applied to a copy of the tree on 2026-12-20, after the pass
+switch was widened, and `signoff run signoff/lo24_div1.toml --only drc,lvs`
+on that copy gave no DRC violation and the LVS message above.
