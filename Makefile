@@ -77,7 +77,7 @@ char: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-typical: netlist
+typical: netlist layout
 	$(PYTHON) scripts/typical.py
 
 signoff: netlist layout

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ["tune", "chain", "startup", "stress", "powerdown", "mc_divider", "phasenoise"]
+BENCHES = ["tune", "chain", "startup", "stress", "powerdown", "wake", "bandswitch", "mc_divider", "phasenoise"]
 
 
 def main():
@@ -16,7 +16,7 @@ def main():
     tables = sorted((ROOT / "build/signoff").glob("lo24.sim.*/spec/table.md"), key=lambda path: path.stat().st_mtime)
     if not tables:
         sys.exit("typical: signoff sim wrote no table")
-    print("\nSchematic netlists at tt (2.5 V, 27 C); not a sign-off.\n")
+    print("\nAt tt (2.5 V, 27 C), divider stages extracted and the other blocks schematic; not a sign-off.\n")
     print(tables[-1].read_text())
     sys.exit(done.returncode)
 

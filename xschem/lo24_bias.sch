@@ -175,10 +175,10 @@ C {lab_pin.sym} 2000 410 0 0 {name=l310 sig_type=std_logic lab=svt}
 C {lab_pin.sym} 1960 440 0 1 {name=l311 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2000 470 0 0 {name=l312 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2000 440 0 0 {name=l313 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 2180 240 0 0 {name=CVBT model=cap_cmim spiceprefix=X m=1 w=45u l=45u}
+C {sg13g2_pr/cap_cmim.sym} 2180 240 0 0 {name=CVBT model=cap_cmim spiceprefix=X m=1 w=20u l=20u}
 C {lab_pin.sym} 2180 210 0 0 {name=l314 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 2180 270 0 0 {name=l315 sig_type=std_logic lab=gnd}
-T {3 pF} 2225 220 0 0 0.2 0.2 {}
+T {0.6 pF, small, since it is tied to vbn in power-down} 2225 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1980 640 0 0 {name=MBT model=sg13_hv_nmos spiceprefix=X ng=2 m=1 w=10u l=0.45u}
 C {lab_pin.sym} 2000 610 0 0 {name=l316 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1960 640 0 1 {name=l317 sig_type=std_logic lab=enb}

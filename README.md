@@ -8,7 +8,9 @@ stages. The stages are low-voltage ECL latches whose tail current sources are
 replaced by bias resistors, with HBTs at peak-fT current density,
 emitter-follower outputs and 300 mV swing. A CML driver delivers the VCO
 frequency over four to the PLL. Enable and band are static levels that drive
-sg13_hv switches, so the LO wakes and sleeps many times a second.
+sg13_hv switches, so the LO wakes and sleeps many times a second. Both divider
+stages are drawn in Magic, and every bench of the whole LO simulates their
+extracted layout; the VCO, buffer, bias, control and driver are schematics.
 
 ## 1 Block diagram
 
@@ -22,8 +24,8 @@ sg13_hv switches, so the LO wakes and sleeps many times a second.
         |                       +----v------+   +-----------+   +-------------+
  +------+------+  vbn, vg,      | lo24_div1 |-->| lo24_div2 |-->| lo24_driver |--> div_p, div_n
  | lo24_bias   |--------------->| /2        |   | /2        |   | CML         |    to the PLL
- | lo24_ctrl   |  vrep1, vrep2  +-----------+   +-----------+   +-------------+
- +--^------^---+
+ | lo24_ctrl   |  vrep1, vrep2, +-----------+   +-----------+   +-------------+
+ +--^------^---+  vbt
     |      |
   iref   enable
 ```
@@ -101,10 +103,12 @@ The tests and the sign-off, as CI runs them, are:
 
     make check
 
-`make check` netlists the xschem leaf cells into build/, runs the Python
+`make check` netlists the xschem leaf cells into build/, draws both divider
+stages with Magic (`make layout`, which writes build/layout/), runs the Python
 tests, prints the open list signoff/pending and runs `signoff run` on each
-configuration in signoff/. `make char` prints fT against collector current
-of one npn13G2 emitter, from which the latches are sized.
+configuration in signoff/. `make layout-png` redraws the layout pictures in
+doc/. `make char` prints fT against collector current of one npn13G2 emitter,
+from which the latches are sized.
 
 ## 4 Sign-off tool
 
@@ -114,7 +118,10 @@ Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the open list
 signoff/pending, which CI prints. The specification's corners and rows are
 in signoff/lo24.limits.toml, an unchanged copy of the locked file, and
-signoff/lo24.toml adds the cells and benches.
+signoff/lo24.toml adds the cells, benches and own rows. signoff/lo24_div1.toml
+and signoff/lo24_div2.toml sign off each drawn stage on its own (DRC in the
+kit's KLayout deck, LVS, extraction, and a ratio and a swing row at every
+corner).
 
 The whole of CI (`bash .ci/run` on a clean clone, which calls `make check`)
 took 1405 s of wall time on 8 cores on 2026-12-20, and 1575 s in the run
@@ -126,10 +133,11 @@ model_agreement, is on the open list.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (control, bias, VCO, buffer, latches, driver) |
-| spice/ | divider stages, top cell, tank inductor model, estimated wire loads |
+| spice/ | divider stages, top cell, tank inductor model, estimated wire loads between blocks |
+| layout/ | Magic Tcl scripts of both divider stages and the GDS fix-up |
 | benches/ | ngspice testbenches and their measurement scripts, PLL input model |
 | lo24/ | waveform reader and measurements (frequency, ratio, swing, settling) |
 | tests/ | tests of the measurement code; tests/cases/ holds own inputs |
 | signoff/ | sign-off configuration, locked limits, open list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and layout pictures |
 | scripts/ | device characterisation and the typical run |

@@ -43,3 +43,13 @@ the crossed corners of crossed_corners.md. The stress bench gives 1.40 V on
 QT at fast_hot, 2.75 V, band 1, vtune 0.5 V. The core's largest
 instantaneous forward Vbc is 0.36 V at the locked corners with iref 10% high
 (fast_hot, -20 C) and 0.52 V at the crossed fast-cold corner.
+
+## Power-down level of vbt
+
+vbt is tied to vbn in power-down through a transmission gate (MBT, MBTP).
+With 3 pF on vbt, that tie pulled 0.9 pC out of vbn when enable fell, and
+at slow_cold vbn after 200 ns of sleep still sat 14.6 mV from its level after
+a long sleep, against the 10 mV of the own row wake_bias_shift (CI run of
+2026-12-20). CVBT is now 0.6 pF, and the wake bench at slow_cold gives
+3.9 mV (`signoff sim signoff/lo24.toml wake --corner slow_cold`,
+2026-12-20).
