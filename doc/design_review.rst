@@ -190,10 +190,11 @@ covers a finding yet, the last column says so.
        on and at vcc with it off. MB's gate follows bank_dc through an RC
        delay and three inverters, 4 ns later on turn-off and 2 ns later on
        turn-on, so the nodes move first and the channel charge leaves
-       through RK. The lowest node is -0.12 V and settling takes at most
-       5.3 ns (slow_cold, schematic). The smallest amplitude is still 0.14
-       to 0.20 V, 39 to 47% below the steady swing, mostly because MTB
-       drops the tail step before the bank has switched.
+       through RK. MTB, which adds the band-0 tail step, follows MB's gate
+       as well, so the tail step no longer drops before the bank has
+       switched. In the CI run of 2026-12-20 the lowest node is -0.090 V,
+       settling takes at most 3.6 ns and the smallest amplitude is 0.23 to
+       0.28 V, against about 0.27 to 0.33 V in steady state.
      - bandswitch at every corner (band_change_settle, bank_node_low); it
        also prints the smallest tank amplitude and the highest bank node
    * - CR2
@@ -225,10 +226,11 @@ covers a finding yet, the last column says so.
        1.3 GHz of margin), the vtune follower ran at 31 uA with 10.6 nV/rtHz
        of flicker noise, and the estimate left out the gate resistors.
      - stretch
-     - Ranges cut to coverage with 263 and 329 MHz of margin at the worst
+     - Ranges cut to coverage with 265 and 327 MHz of margin at the worst
        locked or crossed corner, follower 80 by 1 um at 0.25 mA, 1 kOhm gate
        feed, 50 Ohm core emitter resistors, both gates counted. Three
-       attempts and the final figure are in doc/notes/vco_phase_noise.md.
+       attempts and the final figure are in doc/notes/vco_phase_noise.md;
+       the CI run of 2026-12-20 gives -97.0 dBc/Hz, at the limit.
      - phasenoise (phase_noise, stretch); tune at every corner
    * - CR5
      - At slow_cold the VCO tail's base-collector junction was forward-biased

@@ -77,12 +77,13 @@ interval of the turn-on where they sit at 0 V with the gate still low. A DC
 sweep of MB alone at fast_hot gives about 1 nA through both junctions at
 -0.3 V, 30 nA at -0.4 V and 0.75 uA at -0.5 V.
 
-## Open point
+## Tail step
 
-The smallest amplitude occurs on the turn-off, 39 to 47% below the steady
-swing. MTB in the tail section steps the tail current down with bank,
-ahead of the bank itself, so for about 2 ns the tank carries band 0 losses
-on band 1 current. In a scratch copy of the slow_cold netlist (up direction
-only) with MTB on bank_g, the smallest amplitude was 0.193 V instead of
-0.144 V. With RK at 1 kOhm instead it was 0.158 V, which does not justify
-the extra loss on the off state.
+The smallest amplitude occurred on the turn-off, 39 to 47% below the steady
+swing. MTB in the tail section stepped the tail current down with bank,
+ahead of the bank itself, so for about 2 ns the tank carried band 0 losses
+on band 1 current. With RK at 1 kOhm instead the smallest amplitude at
+slow_cold was 0.158 V rather than 0.144 V, which did not justify the extra
+loss on the off state. MTB's gate is now on bank_g, and in the CI run of
+2026-12-20 the smallest amplitude after a band change is 0.23 V at slow_cold,
+0.25 V at tt and 0.28 V at fast_hot.

@@ -9,7 +9,9 @@ pin therefore sits at vg plus 100 uA through RA, which is the base voltage of
 an npn13G2 carrying 0.5 mA into 700 Ohm. Q1 copies this node with RA + RDG
 in its emitter and sinks 100 uA into the PMOS diode P1. P2 feeds the vbn
 master QM, and P3 and P4 feed the divider replicas QR1 and QR2. Only iref
-flows in power-down, and it keeps vg and, through RH, vbn alive.
+flows in power-down, and it keeps vg and, through the tie of
+bias_powerdown_level.md, vbn alive. The VCO tail has a master of its own,
+vbt (vco_tail_headroom.md).
 
 The vbn feed carries 0.5 mA plus the base current of about 11 mA of LO
 mirrors (beta near 680 at tt), so the contract holds with the whole LO on
@@ -65,8 +67,8 @@ pg, so the feeds start within 0.2 ns and the mirror check reaches 90% of its
 current 0.1 to 0.3 ns after en crosses mid-rail. On the falling edge the kick
 lifts pg above vcc until the P1 drain junction clamps it, which is harmless.
 
-In power-down vbn rests on RH at the iref pin voltage, within 10 mV of its
-running value at tt and slow_cold and 23 mV below it at fast_hot.
+In power-down vbn is tied to the iref pin, 71 to 134 mV above its running
+value (bias_powerdown_level.md).
 
 In power-down Q1 and QM have their emitter switches open. Their emitters
 (and Q1's collector, which MC opens) are tied to their own bases by small

@@ -73,9 +73,11 @@ After the enable edge the swing reaches 90% of its final value within
 ## 4 Special cases
 
 In power-down the pair emitters float up to 0.2 to 0.4 V below vcc, so QT
-holds nearly the whole supply less vbn. At fast_hot and 2.75 V this is
+holds nearly the whole supply less vbn. At fast_hot and 2.75 V this was
 1.49 V with QT's base tied to its emitter, where BVCES applies. Without MTIE
-the emitter floated 0.3 V below vbn and QT saw 1.65 V.
+the emitter floated 0.3 V below vbn and QT saw 1.65 V. With vbn tied to the
+iref pin in power-down (bias_powerdown_level.md) the stress bench reads
+1.375 V on QT at fast_hot (CI run of 2026-12-20).
 
 ## 5 PLL input model
 
