@@ -6,7 +6,6 @@
 # transient, so this is an estimate: noise densities from .noise at the
 # operating point, the carrier from a transient, and Leeson's formula.
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lo24 import measure                                    # noqa: E402
-from lo24.bench import BenchError, Conditions, run_ngspice  # noqa: E402
+from lo24.bench import BenchError, Conditions, run_ngspice, tank_inductance  # noqa: E402
 from lo24.netlist import NetlistError                       # noqa: E402
 from lo24.waves import WaveformError, read_wrdata           # noqa: E402
 
@@ -58,15 +57,6 @@ print onoise_spectrum
 
 def fail(text):
     sys.exit(f"phasenoise: {text}")
-
-
-def tank_inductance():
-    """Differential inductance of the lumped tank model, the sum of its halves."""
-    text = (ROOT / "spice/lo24_ind.spice").read_text()
-    halves = re.findall(r"(?im)^l\w*\s+\S+\s+\S+\s+([\d.]+)p\s*$", text)
-    if len(halves) != 2:
-        fail("spice/lo24_ind.spice does not hold two inductor halves in pH")
-    return sum(float(value) for value in halves) * 1e-12
 
 
 def ngspice(folder, name, text):
@@ -148,7 +138,10 @@ def main():
 
     # Leeson: tank resistance from the tank Q, noise factor from the current
     # noise that .noise refers to the tank, carrier power from the amplitude
-    inductance = tank_inductance()
+    try:
+        inductance = tank_inductance()
+    except BenchError as error:
+        fail(str(error))
     r_parallel = TANK_Q * 2 * math.pi * f_new * inductance
     temperature = conditions.temp + 273.15
     noise_factor = current_density ** 2 * r_parallel / (4 * BOLTZMANN * temperature)

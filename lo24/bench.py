@@ -43,6 +43,15 @@ class BenchError(Exception):
     pass
 
 
+def tank_inductance():
+    """Differential inductance of the lumped tank model, the sum of its halves."""
+    text = (ROOT / "spice/lo24_ind.spice").read_text()
+    halves = re.findall(r"(?im)^l\w*\s+\S+\s+\S+\s+([\d.]+)p\s*$", text)
+    if len(halves) != 2:
+        raise BenchError("spice/lo24_ind.spice does not hold two inductor halves in pH")
+    return sum(float(value) for value in halves) * 1e-12
+
+
 class Conditions:
     """What signoff tells a command bench through its environment."""
 
