@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-png model model-cards example char test typical signoff pending check datasheet clean
+.PHONY: all netlist layout layout-png model model-cards example char test typical signoff pending check datasheet divider-window clean
 
 all: netlist
 
@@ -129,6 +129,14 @@ pending:
 
 # The whole of CI: netlists, measurement tests, sign-off, the open list
 check: netlist layout model test pending signoff
+
+# ==============================================================================
+# Records
+# ==============================================================================
+# The extracted div1 stage over input frequency and drive at every corner,
+# about ten minutes on three cores
+divider-window: netlist layout
+	$(PYTHON) scripts/divider_window.py --cores 3
 
 # ==============================================================================
 # Datasheet
