@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-png model model-cards example char test typical signoff pending check datasheet divider-window clean
+.PHONY: all netlist layout layout-png model model-cards example char records records-wakes records-curves test typical signoff pending check datasheet divider-window clean
 
 all: netlist
 
@@ -133,6 +133,19 @@ check: netlist layout model test pending signoff
 # ==============================================================================
 # Records
 # ==============================================================================
+# Too long for CI. Each model record reruns the model bench at a corner whose
+# card in build/records/model is missing or older than the model, the bench or
+# the netlists, one corner at a time, and rewrites its own section of
+# doc/records.md with the failures. It exits non-zero on a failed run or on a
+# figure beyond its tolerance, after the report is written.
+records: records-wakes records-curves
+
+records-wakes: netlist layout
+	$(PYTHON) scripts/records.py wakes
+
+records-curves: netlist layout
+	$(PYTHON) scripts/records.py curves
+
 # The extracted div1 stage over input frequency and drive at every corner,
 # about ten minutes on three cores
 divider-window: netlist layout
