@@ -7,7 +7,8 @@ PYTHON  ?= python3
 CELLS   := $(filter-out lo24_example,$(basename $(notdir $(wildcard xschem/*.sch))))
 NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
-LAYOUTS := lo24_div1 lo24_div2
+LAYOUTS := lo24_div1 lo24_div2 lo24_driver lo24_buffer
+STAGES  := lo24_div1 lo24_div2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
@@ -37,13 +38,14 @@ build/cells/%.spice: build/xschem/%.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "no $* subcircuit in $@"; exit 1; }
 
 # ==============================================================================
-# Divider stage layouts
+# Drawn layouts
 # ==============================================================================
-# Each stage is drawn by Magic in its own folder, which starts empty because a
+# Each cell is drawn by Magic in its own folder, which starts empty because a
 # stale .mag there would be loaded without its generated subcells. The KLayout
 # step adds the EXTBlock that Magic leaves off the rppd bodies. The LVS netlist
-# is the stage with its latch.
-layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
+# of a divider stage is the stage with its latch, that of the driver and the
+# buffer their xschem cell in build/cells/.
+layout: $(LAYOUTS:%=build/layout/%.gds) $(STAGES:%=build/layout/%.spice) build/cells/lo24_driver.spice build/cells/lo24_buffer.spice
 
 build/layout/%.gds: layout/%.tcl layout/lo24_latch.tcl layout/add_extblock.py
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
