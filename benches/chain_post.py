@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# chain_post.py  Ratio and swings of the whole-LO chain run
+# chain_post.py  Ratio, swings and quadrature of the whole-LO chain run
 # ------------------------------------------------------------------------------
 import os
 import sys
@@ -25,11 +25,15 @@ def main():
         start = waves.time[-1] - WINDOW
         vco = waves.diff("v(vco_p)", "v(vco_n)")
         div = waves.diff("v(div_p)", "v(div_n)")
+        divq = waves.diff("v(divq_p)", "v(divq_n)")
         ratio = measure.ratio(waves.time, vco, div, start=start)
         exact = measure.divides(waves.time, vco, div, 4, start=start)
         swing = measure.swing_pp(waves.time, div, start=start)
         vco_swing = measure.swing_pp(waves.time, vco, start=start)
         f_vco = measure.frequency(waves.time, vco, start=start)
+        q_swing = measure.swing_pp(waves.time, divq, start=start)
+        iq_phase = measure.phase_against_deg(waves.time, divq, div, start=start)
+        iq_error = measure.quadrature_error_deg(iq_phase)
         # The source current of vcc is negative while it supplies the LO
         power = -measure.time_average(waves.time, waves["i(vcc)"], start=start) * vdd
         tails = {}
@@ -48,6 +52,9 @@ def main():
     print(f"every_cycle_by_4 = {int(exact)}")
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"vco_swing_min_mv = {vco_swing * 1e3:.1f}")
+    print(f"q_swing_mv = {q_swing * 1e3:.1f}")
+    print(f"iq_phase_deg = {iq_phase:.2f}")
+    print(f"iq_error_deg = {iq_error:.2f}")
     for stage, amps in tails.items():
         print(f"tail_{stage}_ma = {amps * 1e3:.3f}")
 

@@ -40,9 +40,9 @@ cwire_n in_n   0  20f
 * ==============================================================================
 * Stage and its load
 * ==============================================================================
-xbias   vcc    0 en enb iref vbn vg vrep1 vrep2 vbt          lo24_bias
-xdut    vccdut 0 en enb vrep1 in_p in_n out_p out_n      lo24_div1
-xload   vcc    0 en enb vrep2 out_p out_n next_p next_n  lo24_div2
+xbias   vcc    0 en enb iref vbn vg vrep1 vrep2 vbt                       lo24_bias
+xdut    vccdut 0 en enb vrep1 in_p in_n out_p out_n                      lo24_div1
+xload   vcc    0 en enb vrep2 out_p out_n next_p next_n nextq_p nextq_n  lo24_div2
 
 * routing to the next stage, as in lo24_wires
 cwire_out_p  out_p  0  8f

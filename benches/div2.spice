@@ -43,14 +43,18 @@ cwire_n in_n   0  8f
 * ==============================================================================
 * Stage and its load
 * ==============================================================================
-xbias   vcc    0 en enb iref vbn vg vrep1 vrep2 vbt          lo24_bias
-xdut    vccdut 0 en enb vrep2 in_p in_n out_p out_n      lo24_div2
-xdrv    vcc    0 en enb vbn out_p out_n div_p div_n      lo24_driver
-xpll    vccpll 0 div_p div_n                             pll_input
+xbias   vcc    0 en enb iref vbn vg vrep1 vrep2 vbt                 lo24_bias
+xdut    vccdut 0 en enb vrep2 in_p in_n out_p out_n qout_p qout_n  lo24_div2
+xdrv    vcc    0 en enb vbn out_p out_n div_p div_n                lo24_driver
+xdrv_q  vcc    0 en enb vbn qout_p qout_n divq_p divq_n            lo24_driver
+xpll    vccpll 0 div_p div_n                                       pll_input
+xpll_q  vccpll 0 divq_p divq_n                                     pll_input
 
-* routing to the driver, as in lo24_wires
-cwire_out_p  out_p  0  8f
-cwire_out_n  out_n  0  8f
+* routing to the drivers, as in lo24_wires
+cwire_out_p   out_p   0  8f
+cwire_out_n   out_n   0  8f
+cwire_qout_p  qout_p  0  8f
+cwire_qout_n  qout_n  0  8f
 
 * Settled start: a 20 ps pull on one slave collector sets the loop in one
 * state, so the run does not wait for round-off to tip a balanced latch. An
@@ -63,9 +67,9 @@ ikick_dut   xdut.sq_n   0  pwl(0 0 5p 0.5m 20p 0.5m 25p 0)
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
-save v(src_p) v(src_n) v(out_p) v(out_n) v(xdut.mout_p) v(xdut.mout_n) i(vdut)
+save v(src_p) v(src_n) v(out_p) v(out_n) v(qout_p) v(qout_n) i(vdut)
 tran 0.5p 4n 0 1p
-wrdata stage.txt v(src_p) v(src_n) v(out_p) v(out_n) v(xdut.mout_p) v(xdut.mout_n) i(vdut)
+wrdata stage.txt v(src_p) v(src_n) v(out_p) v(out_n) v(qout_p) v(qout_n) i(vdut)
 .endc
 
 .end

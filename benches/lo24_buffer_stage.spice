@@ -48,7 +48,7 @@ xdut    vccdut 0 en enb vbn tank_p tank_n vco_p vco_n        lo24_buffer
 xdiv1   vcc    0 en enb vrep1 vco_p vco_n half_p half_n      lo24_div1
 
 * Wires of lo24_wires. There is no div2 here, so its pins go to ground.
-xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 vbn vrep1 vrep2 lo24_wires
+xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 0 0 vbn vrep1 vrep2 lo24_wires
 
 * Settled start of div1, as in its own bench
 ikick   xdiv1.sq_n  0  pwl(0 0 5p 0.5m 20p 0.5m 25p 0)

@@ -42,17 +42,21 @@ cwire_n in_n   0  20f
 * ==============================================================================
 * Divider chain and load
 * ==============================================================================
-xbias   vcc 0 en enb iref vbn vg vrep1 vrep2 vbt           lo24_bias
-xdiv1   vcc 0 en enb vrep1 in_p  in_n  mid_p mid_n     lo24_div1
-xdiv2   vcc 0 en enb vrep2 mid_p mid_n out_p out_n     lo24_div2
-xdrv    vcc 0 en enb vbn   out_p out_n div_p div_n     lo24_driver
-xpll    vcc 0 div_p div_n                              pll_input
+xbias   vcc 0 en enb iref vbn vg vrep1 vrep2 vbt                 lo24_bias
+xdiv1   vcc 0 en enb vrep1 in_p  in_n  mid_p mid_n               lo24_div1
+xdiv2   vcc 0 en enb vrep2 mid_p mid_n out_p out_n qout_p qout_n lo24_div2
+xdrv    vcc 0 en enb vbn   out_p  out_n  div_p  div_n            lo24_driver
+xdrv_q  vcc 0 en enb vbn   qout_p qout_n divq_p divq_n           lo24_driver
+xpll    vcc 0 div_p  div_n                                       pll_input
+xpll_q  vcc 0 divq_p divq_n                                      pll_input
 
 * routing between the blocks, as in lo24_wires
-cwire_mid_p  mid_p  0  8f
-cwire_mid_n  mid_n  0  8f
-cwire_out_p  out_p  0  8f
-cwire_out_n  out_n  0  8f
+cwire_mid_p   mid_p   0  8f
+cwire_mid_n   mid_n   0  8f
+cwire_out_p   out_p   0  8f
+cwire_out_n   out_n   0  8f
+cwire_qout_p  qout_p  0  8f
+cwire_qout_n  qout_n  0  8f
 
 * Settled start: both slaves begin in one state, so the run does not wait
 * for noise to tip a balanced latch

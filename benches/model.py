@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lo24 import measure, tuning                            # noqa: E402
-from lo24.bench import BenchError, Conditions, tank_inductance  # noqa: E402
+from lo24.bench import BenchError, Conditions, run_ngspice_all, tank_inductance  # noqa: E402
 from lo24.waves import WaveformError, read_wrdata          # noqa: E402
 
 TUNE = [round(0.5 + 0.125 * step, 3) for step in range(13)]
@@ -66,7 +66,7 @@ xbias   vcc 0 en enb iref vbn vg vrep1 vrep2 vbt       lo24_bias
 xvco    vcc 0 en enb vbt vg vt bank tank_p tank_n      lo24_vco
 xbuffer vcc 0 en enb vbn tank_p tank_n vco_p vco_n     lo24_buffer
 xdiv1   vcc 0 en enb vrep1 vco_p vco_n half_p half_n   lo24_div1
-xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 vbn vrep1 vrep2 lo24_wires
+xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 0 0 vbn vrep1 vrep2 lo24_wires
 
 * Settled start, as in the tune bench: 16 mA through the inductor at the
 * operating point, released within 2 ps
@@ -98,6 +98,7 @@ vref    vrefsup  0 {vdd}
 iref    vrefsup  iref 100u
 rref    vrefsup  iref 10meg
 vpll    vccpll   0 {vdd}
+vpllq   vccpllq  0 {vdd}
 venable en_src   0 pwl(0 0 {t_enable} 0 {t_edge} {vdd})
 renable en_src   enable 1k
 vband   band_src 0 0
@@ -105,8 +106,9 @@ rband   band_src band 1k
 vtune   tune_src 0 1.25
 rtune   tune_src vt 1k
 
-xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
-xpll vccpll 0 div_p div_n pll_input
+xlo    vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24
+xpll   vccpll  0 div_p  div_n  pll_input
+xpll_q vccpllq 0 divq_p divq_n pll_input
 
 iseed_p 0 xlo.tank_p pwl(0 0 {t_enable} 0 {seed_on} {seed} {seed_hold} {seed} {seed_off} 0)
 iseed_n xlo.tank_n 0 pwl(0 0 {t_enable} 0 {seed_on} {seed} {seed_hold} {seed} {seed_off} 0)
@@ -141,7 +143,7 @@ vband   band_src 0 {{band_bit*{vdd}}}
 rband   band_src band 1k
 vtune   tune_src 0 {{tune_v}}
 rtune   tune_src vt 1k
-nlo     vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24_model
+nlo     vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24_model
 
 .control
 set wr_singlescale
@@ -165,39 +167,21 @@ def point_name(band, vtune):
     return f"point_b{band}_v{vtune:.3f}.txt"
 
 
-def start(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(folder, jobs):
-    failed = []
-    for name, job in jobs:
-        code = job.wait()
-        text = (folder / f"{name}.log").read_text(errors="replace")
-        if code != 0 or any(line.lstrip().startswith("Error") for line in text.splitlines()):
-            failed.append(name)
-    if failed:
-        raise ModelError(f"ngspice failed in {', '.join(failed)}; see their logs")
-
-
 def transistor_runs(conditions):
     folder = conditions.folder
     points = [(band, vtune) for band in BANDS for vtune in TUNE]
     fields = dict(header=conditions.header, netlist=conditions.netlist, root=ROOT, vdd=conditions.vdd)
-    jobs = []
+    decks = {}
     for worker in range(WORKERS):
         text = POINT_HEAD.format(worker=worker, **fields)
         for band, vtune in points[worker::WORKERS]:
             text += POINT.format(band=band, vtune=vtune, step="0.5p", stop=POINT_STOP, name=point_name(band, vtune))
-        jobs.append((f"points{worker}", start(folder, f"points{worker}", text + ".endc\n.end\n")))
+        decks[f"points{worker}"] = text + ".endc\n.end\n"
 
-    seed = SEED_AMPS
-    wake = WAKE.format(t_enable=T_ENABLE, t_edge=T_ENABLE + 50e-12, seed=seed, seed_on=T_ENABLE + 0.5e-12,
-                       seed_hold=T_ENABLE + 2e-12, seed_off=T_ENABLE + 2.5e-12, stop=WAKE_STOP, **fields)
-    jobs.append(("wake", start(folder, "wake", wake)))
-    finish(folder, jobs)
+    decks["wake"] = WAKE.format(t_enable=T_ENABLE, t_edge=T_ENABLE + 50e-12, seed=SEED_AMPS,
+                                seed_on=T_ENABLE + 0.5e-12, seed_hold=T_ENABLE + 2e-12, seed_off=T_ENABLE + 2.5e-12,
+                                stop=WAKE_STOP, **fields)
+    run_ngspice_all(folder, decks)
 
 
 def point_frequency(path):
@@ -338,7 +322,7 @@ def model_runs(conditions, card, wake):
     for band in BANDS:
         for vtune in TUNE:
             text += POINT.format(band=band, vtune=vtune, step="1p", stop=stop, name="model_" + point_name(band, vtune))
-    finish(folder, [("model", start(folder, "model", text + ".endc\n.end\n"))])
+    run_ngspice_all(folder, {"model": text + ".endc\n.end\n"})
     return {(band, vtune): point_frequency(folder / ("model_" + point_name(band, vtune)))
             for band in BANDS for vtune in TUNE}
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from lo24 import measure                                    # noqa: E402
-from lo24.bench import BenchError, Conditions, run_ngspice, tank_inductance  # noqa: E402
+from lo24.bench import BenchError, Conditions, run_ngspice, run_ngspice_all, tank_inductance  # noqa: E402
 from lo24.netlist import NetlistError                       # noqa: E402
 from lo24.waves import WaveformError, read_wrdata           # noqa: E402
 
@@ -33,7 +33,7 @@ ikick_n 0 xlo.tank_n pwl(0 0 5p 2m 20p 2m 25p 0)
 set wr_singlescale
 set wr_vecnames
 tran 0.5p 3n
-wrdata tran.txt v(xlo.tank_p) v(xlo.tank_n) v({vsd})
+wrdata {name}.txt v(xlo.tank_p) v(xlo.tank_n) v({vsd})
 .endc
 .end
 """
@@ -88,20 +88,33 @@ def main():
         fail(f"expected the two varactor gates on {vsd}, found {gates}")
     folder = conditions.folder
 
+    def oscillate_all(points):
+        """Frequency, amplitude and vsd at each (band, vtune), the runs side by side."""
+        decks = {f"tran{index}": conditions.head("phase noise of the LO", band=band, vtune=vtune)
+                 + TRANSIENT.format(vsd=vsd, name=f"tran{index}") for index, (band, vtune) in enumerate(points)}
+        try:
+            run_ngspice_all(folder, decks)
+        except BenchError as error:
+            fail(str(error))
+        found = []
+        for name in decks:
+            waves = read_wrdata(folder / f"{name}.txt")
+            tank = waves.diff("v(xlo.tank_p)", "v(xlo.tank_n)")
+            start = waves.time[-1] - 1.5e-9
+            # amplitude is the differential peak, half the smallest peak-to-peak
+            found.append((measure.frequency(waves.time, tank, start=start),
+                          measure.swing_pp(waves.time, tank, start=start) / 2, float(waves[f"v({vsd})"][0])))
+        return found
+
     def oscillate(band, vtune):
-        ngspice(folder, "tran", conditions.head("phase noise of the LO", band=band, vtune=vtune) + TRANSIENT.format(vsd=vsd))
-        waves = read_wrdata(folder / "tran.txt")
-        tank = waves.diff("v(xlo.tank_p)", "v(xlo.tank_n)")
-        start = waves.time[-1] - 1.5e-9
-        # amplitude is the differential peak, half the smallest peak-to-peak
-        return (measure.frequency(waves.time, tank, start=start), measure.swing_pp(waves.time, tank, start=start) / 2,
-                float(waves[f"v({vsd})"][0]))
+        return oscillate_all([(band, vtune)])[0]
 
     # Trim search: the band whose range holds the target, then regula falsi
     # (Illinois) steps, which keep the target bracketed on the curved ends
     # of a range where plain secant steps overshoot
     try:
-        ends = {band: (oscillate(band, 0.5), oscillate(band, 2.0)) for band in (1, 0)}
+        found = oscillate_all([(1, 0.5), (1, 2.0), (0, 0.5), (0, 2.0)])
+        ends = {1: (found[0], found[1]), 0: (found[2], found[3])}
         band = next((band for band, (low, high) in ends.items() if low[0] <= TARGET_HZ <= high[0]), None)
         if band is None:
             fail(f"no range holds {TARGET_HZ / 1e9} GHz")
@@ -123,7 +136,7 @@ def main():
             fail(f"trim search did not reach the target within {TRIM_TOL:.2%}")
 
         # local slopes from a step either side of the trim point
-        (f_down, _, sd_down), (f_up, _, sd_up) = oscillate(band, tune - SLOPE_STEP), oscillate(band, tune + SLOPE_STEP)
+        (f_down, _, sd_down), (f_up, _, sd_up) = oscillate_all([(band, tune - SLOPE_STEP), (band, tune + SLOPE_STEP)])
         slope = (f_up - f_down) / (2 * SLOPE_STEP)
         follower = (sd_up - sd_down) / (2 * SLOPE_STEP)
     except (WaveformError, measure.MeasureError) as error:

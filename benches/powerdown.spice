@@ -10,13 +10,15 @@
 * Supplies and inputs
 * ==============================================================================
 * The bench reference has a supply of its own, so vcc carries the LO alone.
-* The PLL input model sits on a third supply, since it is not part of the LO.
+* The PLL input models sit on supplies of their own, since they are not part
+* of the LO.
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
 * reference with 10 MOhm output resistance
 iref    vrefsup  iref 100u
 rref    vrefsup  iref 10meg
 vpll    vccpll   0 {vdd}
+vpllq   vccpllq  0 {vdd}
 venable en_src   0 0
 renable en_src   enable 1k
 vband   band_src 0 {band*vdd}
@@ -27,8 +29,9 @@ rtune   tune_src vt 1k
 * ==============================================================================
 * Device under test and load
 * ==============================================================================
-xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
-xpll vccpll 0 div_p div_n pll_input
+xlo    vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24
+xpll   vccpll  0 div_p  div_n  pll_input
+xpll_q vccpllq 0 divq_p divq_n pll_input
 
 * Current from a transient, since a failed operating point would pass silently
 .options method=gear maxord=2

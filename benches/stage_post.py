@@ -18,6 +18,9 @@ MODULUS = 2
 # at the top input frequency; the figures come from the rest of the run.
 SETTLE = 0.5e-9
 
+# A stage with a quadrature output has its master followers on the Q ports
+MASTERS = (("v(xdut.mout_p)", "v(xdut.mout_n)"), ("v(qout_p)", "v(qout_n)"))
+
 
 def fail(message):
     print(f"stage_post: {message}", file=sys.stderr)
@@ -34,7 +37,10 @@ def main():
         start = time[0] + SETTLE
         source = waves.diff("v(src_p)", "v(src_n)")
         slave = waves.diff("v(out_p)", "v(out_n)")
-        master = waves.diff("v(xdut.mout_p)", "v(xdut.mout_n)")
+        pairs = [pair for pair in MASTERS if all(name in waves.vectors for name in pair)]
+        if not pairs:
+            raise WaveformError("no master output pair (xdut.mout or qout) in stage.txt")
+        master = waves.diff(*pairs[0])
         supply = waves["i(vdut)"]
         try:
             ratio, _, every_cycle = source_division(time, source, slave, MODULUS, start=start)

@@ -16,14 +16,15 @@
 * ==============================================================================
 * Supplies and inputs
 * ==============================================================================
-* The bench reference and the PLL input model have supplies of their own, so
-* vcc carries the LO alone.
+* The bench reference and the PLL input models have supplies of their own,
+* so vcc carries the LO alone.
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
 * reference with 10 MOhm output resistance
 iref    vrefsup  iref 100u
 rref    vrefsup  iref 10meg
 vpll    vccpll   0 {vdd}
+vpllq   vccpllq  0 {vdd}
 venable en_src   0 pwl(0 0 {t_enable} 0 {t_enable+50p} {vdd})
 renable en_src   enable 1k
 vband   band_src 0 {band*vdd}
@@ -34,8 +35,9 @@ rtune   tune_src vt 1k
 * ==============================================================================
 * Device under test and load
 * ==============================================================================
-xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
-xpll vccpll 0 div_p div_n pll_input
+xlo    vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24
+xpll   vccpll  0 div_p  div_n  pll_input
+xpll_q vccpllq 0 divq_p divq_n pll_input
 
 * Tank seed at the enable edge, charging tank_p up and tank_n down
 iseed_p 0 xlo.tank_p pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps} {t_enable+2p} {seed_amps} {t_enable+2.5p} 0)

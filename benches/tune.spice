@@ -32,7 +32,7 @@ xbuffer vcc 0 en enb vbn tank_p tank_n vco_p vco_n     lo24_buffer
 xdiv1   vcc 0 en enb vrep1 vco_p vco_n half_p half_n   lo24_div1
 
 * There is no div2 here, so its wire pins go to ground.
-xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 vbn vrep1 vrep2 lo24_wires
+xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 0 0 vbn vrep1 vrep2 lo24_wires
 
 * Settled start: the operating point carries 16 mA through the inductor, and
 * released within 2 ps it rings into about 0.3 V per side. An .ic on the tank

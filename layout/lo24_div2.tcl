@@ -12,8 +12,8 @@ set latch [dict create \
     tail_nf   4   tail_w   10   \
     sinksw_nf 1   sinksw_w 5]
 
-# 8 um coupling caps (97 fF) and 3.6 um dummies of the driver input
-set clock [dict create cc 8 cd 3.6]
+# 8 um coupling caps (97 fF); the master drives the Q driver, so no dummies
+set clock [dict create cc 8]
 
-lo24::build lo24_div2 $latch $latch $clock
+lo24::build lo24_div2 $latch $latch $clock 1
 quit -noprompt

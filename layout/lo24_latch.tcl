@@ -375,10 +375,11 @@ proc lo24::ground_rail {x1 x2 y} {
 # ==============================================================================
 # Master above the vcc band, mirrored, and slave below it. The pairs straddle
 # the stage axis x = 0, and each p net mirrors its n net wherever the circuit
-# has no crossing. The clock inputs, bias switches and the master's dummy
-# loads sit at the sides.
+# has no crossing. The clock inputs and bias switches sit at the sides, and so
+# do the master's dummy loads or, in a quadrature stage, its output ports.
 #
 # clock keys: cc and cd, the sides in um of the coupling and dummy MIM caps
+# (cd only without quadrature)
 
 namespace eval lo24 {
     variable x_clk  14.5
@@ -389,9 +390,10 @@ namespace eval lo24 {
     variable x_on   -23.25
     variable x_off  -29.8
     variable x_edge 33.5
+    variable x_qout 32.0
 }
 
-proc lo24::stage {master slave clock} {
+proc lo24::stage {master slave clock quadrature} {
     variable pair
     variable follow
     variable y_1
@@ -406,6 +408,7 @@ proc lo24::stage {master slave clock} {
     variable x_on
     variable x_off
     variable x_edge
+    variable x_qout
 
     # ----- latches
     mirror -1
@@ -530,17 +533,28 @@ proc lo24::stage {master slave clock} {
     via $x_off 1.6 2 4
     hwire m4 $x_off [expr {-$x_edge}] 1.6
 
-    # ----- master dummy loads
-    set size [dict get $clock cd]
-    foreach side {-1 1} {
-        set xc [expr {$side * 24.0}]
-        cmim $xc $y_dum $size
-        set xi [expr {$side * 20.0}]
-        top_plate $xc $y_dum $size $xi $side 3
-        hwire m3 $xi [expr {$side * $follow}] $y_dum
-        via [expr {$side * $follow}] $y_dum 2 3
-        vwire m5 $xc $y_dum [expr {-$y_gnd}] 0.8
-        via $xc [expr {-$y_gnd}] 3 5
+    # ----- master outputs
+    # A quadrature stage takes the master followers out to ports near the
+    # sides on Metal3, on the track that the dummy loads use otherwise.
+    if {$quadrature} {
+        foreach {side net} {-1 qout_n 1 qout_p} {
+            set xo [expr {$side * $x_qout}]
+            hwire m3 $xo [expr {$side * $follow}] $y_dum
+            via [expr {$side * $follow}] $y_dum 2 3
+            label_net $net m3 [expr {$xo - 0.5}] [expr {$y_dum - 0.15}] [expr {$xo + 0.5}] [expr {$y_dum + 0.15}] 1
+        }
+    } else {
+        set size [dict get $clock cd]
+        foreach side {-1 1} {
+            set xc [expr {$side * 24.0}]
+            cmim $xc $y_dum $size
+            set xi [expr {$side * 20.0}]
+            top_plate $xc $y_dum $size $xi $side 3
+            hwire m3 $xi [expr {$side * $follow}] $y_dum
+            via [expr {$side * $follow}] $y_dum 2 3
+            vwire m5 $xc $y_dum [expr {-$y_gnd}] 0.8
+            via $xc [expr {-$y_gnd}] 3 5
+        }
     }
 
     # ----- inner net labels
@@ -576,15 +590,16 @@ proc lo24::top_plate {xc yc size x_via side low} {
 # ==============================================================================
 
 # Draws the stage into a new cell and writes name.gds in the current folder.
-# Magic ends with status 0 after a Tcl error in batch mode, so any error is
-# turned into exit status 1 here.
-proc lo24::build {name master slave clock} {
+# With quadrature set, the master followers leave the stage as qout_p and
+# qout_n instead of driving dummy loads. Magic ends with status 0 after a Tcl
+# error in batch mode, so any error is turned into exit status 1 here.
+proc lo24::build {name master slave clock {quadrature 0}} {
     if {[catch {
         drc off
         gds readonly true
         gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
         load $name
-        stage $master $slave $clock
+        stage $master $slave $clock $quadrature
         select top cell
         gds write $name.gds
     } message]} {

@@ -10,8 +10,9 @@ from lo24.netlist import devices, read_subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# The LO as the decks instantiate it; the PLL input model is the bench's load
-LO = ("xlo", ["vcc", "0", "vt", "band", "enable", "iref", "vco_p", "vco_n", "div_p", "div_n"], "lo24")
+# The LO as the decks instantiate it; the PLL input models are the bench's load
+LO = ("xlo", ["vcc", "0", "vt", "band", "enable", "iref", "vco_p", "vco_n", "div_p", "div_n", "divq_p", "divq_n"],
+      "lo24")
 
 HEAD = """* {title}
 .include {header}
@@ -19,12 +20,13 @@ HEAD = """* {title}
 .include {root}/spice/lo24.spice
 .include {root}/benches/pll_input.spice
 
-* supplies of the LO, its reference and the PLL input model
+* supplies of the LO, its reference and the PLL input models
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
 iref    vrefsup  iref 100u
 rref    vrefsup  iref 10meg
 vpll    vccpll   0 {vdd}
+vpllq   vccpllq  0 {vdd}
 
 * controls through 1 kOhm
 venable en_src   0 {enable}
@@ -34,8 +36,9 @@ rband   band_src band 1k
 vtune   tune_src 0 dc {vtune} ac 1
 rtune   tune_src vt 1k{tune_noise}
 
-xlo  vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24
-xpll vccpll 0 div_p div_n pll_input
+xlo    vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24
+xpll   vccpll  0 div_p  div_n  pll_input
+xpll_q vccpllq 0 divq_p divq_n pll_input
 """
 
 
@@ -82,9 +85,23 @@ class Conditions:
 
 def run_ngspice(folder, name, text):
     """Run one deck in the bench folder; an error line or exit code raises."""
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error", done.stdout + done.stderr):
-        raise BenchError(f"ngspice failed in {name}; see {name}.log")
-    return done.stdout
+    return run_ngspice_all(folder, {name: text})[name]
+
+
+def run_ngspice_all(folder, decks):
+    """Run several decks at once, one ngspice each; any failure raises after all have ended."""
+    jobs = {}
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+        jobs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, text=True,
+                                      stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    printed, failed = {}, []
+    for name, job in jobs.items():
+        output, _ = job.communicate()
+        (folder / f"{name}.log").write_text(output)
+        printed[name] = output
+        if job.returncode != 0 or re.search(r"(?m)^\s*Error", output):
+            failed.append(name)
+    if failed:
+        raise BenchError(f"ngspice failed in {', '.join(failed)}; see their logs")
+    return printed

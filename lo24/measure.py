@@ -207,6 +207,44 @@ def phase_apart_deg(first, second):
     return min(gap, 360.0 - gap)
 
 
+# Two signals whose frequencies differ by more than this are not compared
+SAME_FREQUENCY = 0.01
+
+
+def phase_against_deg(time, value, reference, start=None, stop=None):
+    """Phase of value against reference of the same frequency, 0 to 360 degrees.
+
+    Each rising crossing of value is placed in the cycle of reference by
+    interpolation between the rising crossings of reference, and the phases
+    are averaged as unit vectors, so a result near 0 does not split into 0
+    and 360. A value that leads reads below 180, one that lags above it.
+    """
+    value_edges = crossings(time, value, start=start, stop=stop)
+    reference_edges = crossings(time, reference, start=start, stop=stop)
+    if len(reference_edges) < 3:
+        raise MeasureError(f"the reference has {len(reference_edges)} rising edges in the window, three are needed")
+    inside = value_edges[(value_edges >= reference_edges[0]) & (value_edges <= reference_edges[-1])]
+    if len(inside) < 2:
+        raise MeasureError(f"the signal has {len(inside)} rising edges within the reference cycles, two are needed")
+    value_hz = frequency(time, value, start, stop)
+    reference_hz = (len(reference_edges) - 1) / (reference_edges[-1] - reference_edges[0])
+    if abs(value_hz / reference_hz - 1) > SAME_FREQUENCY:
+        raise MeasureError(f"the signal runs at {value_hz:.6g} Hz and the reference at {reference_hz:.6g} Hz")
+    cycles = -np.interp(inside, reference_edges, np.arange(len(reference_edges)))
+    mean = np.mean(np.exp(2j * np.pi * cycles))
+    if abs(mean) < 0.5:
+        raise MeasureError("the phase wanders by more than a quarter cycle across the window")
+    return float(np.degrees(np.angle(mean)) % 360.0)
+
+
+def quadrature_error_deg(phase):
+    """Distance of a phase from the nearer of 90 and 270 degrees."""
+    if not np.isfinite(phase):
+        raise MeasureError(f"phase {phase} is not finite")
+    phase = phase % 360.0
+    return float(min(abs(phase - 90.0), abs(phase - 270.0)))
+
+
 # ==============================================================================
 # Tuning figures
 # ==============================================================================

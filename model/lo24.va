@@ -4,10 +4,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module lo24(vcc, gnd, vtune, band, enable, iref, vco_p, vco_n, div_p, div_n);
+module lo24(vcc, gnd, vtune, band, enable, iref, vco_p, vco_n, div_p, div_n, divq_p, divq_n);
 
-inout vcc, gnd, vtune, band, enable, iref, vco_p, vco_n, div_p, div_n;
-electrical vcc, gnd, vtune, band, enable, iref, vco_p, vco_n, div_p, div_n;
+inout vcc, gnd, vtune, band, enable, iref, vco_p, vco_n, div_p, div_n, divq_p, divq_n;
+electrical vcc, gnd, vtune, band, enable, iref, vco_p, vco_n, div_p, div_n, divq_p, divq_n;
 
 // phase in cycles, time awake in ns
 electrical phase, age;
@@ -54,7 +54,7 @@ parameter real v_edge    = 0.05    from (0:inf);   // width of the logic thresho
 parameter integer waveforms = 1    from [0:1];     // 0: outputs rest at their common mode
 
 real vdd, awake, upper, c_0, c_1, cap, hertz, running, envelope;
-real angle, quarter, square, carrier;
+real angle, quarter, square, carrier, quadrature, square_q;
 
 analog begin
 
@@ -96,10 +96,17 @@ analog begin
     quarter  = sin(angle / 4);
     square   = envelope * 0.25 * div_pp * tanh(div_edge * quarter) / tanh(div_edge);
 
-    I(vco_p, gnd) <+ (V(vco_p, gnd) - vco_cm - carrier) / r_vco;
-    I(vco_n, gnd) <+ (V(vco_n, gnd) - vco_cm + carrier) / r_vco;
-    I(div_p, gnd) <+ (V(div_p, gnd) - div_cm - square) / r_div;
-    I(div_n, gnd) <+ (V(div_n, gnd) - div_cm + square) / r_div;
+    // Q comes from div2's master, which switches a quarter of the divided
+    // period ahead of the slave that gives I
+    quadrature = cos(angle / 4);
+    square_q   = envelope * 0.25 * div_pp * tanh(div_edge * quadrature) / tanh(div_edge);
+
+    I(vco_p, gnd)  <+ (V(vco_p, gnd) - vco_cm - carrier) / r_vco;
+    I(vco_n, gnd)  <+ (V(vco_n, gnd) - vco_cm + carrier) / r_vco;
+    I(div_p, gnd)  <+ (V(div_p, gnd) - div_cm - square) / r_div;
+    I(div_n, gnd)  <+ (V(div_n, gnd) - div_cm + square) / r_div;
+    I(divq_p, gnd) <+ (V(divq_p, gnd) - div_cm - square_q) / r_div;
+    I(divq_n, gnd) <+ (V(divq_n, gnd) - div_cm + square_q) / r_div;
 
     // ==========================================================================
     // Supply and inputs

@@ -415,14 +415,15 @@ def tuning_inputs(run, corners):
 def chain_inputs(run):
     folder = Path(run) / "spec" / "chain" / CHAIN_RUN
     waves = read_wrdata(folder / "chain.txt")
-    figures = printed(folder / "post.log", ("f_vco_ghz", "ratio", "swing_mv"))
+    figures = printed(folder / "post.log", ("f_vco_ghz", "ratio", "swing_mv", "iq_phase_deg"))
     if not all(math.isfinite(value) for value in figures.values()):
         raise DatasheetError(f"{folder / 'post.log'}: a printed figure is not finite")
     keep = waves.time >= waves.time[-1] - CHAIN_SPAN
     if keep.sum() < 100:
         raise DatasheetError(f"{folder / 'chain.txt'}: fewer than 100 samples in the last {CHAIN_SPAN * 1e9:g} ns")
     return {"time": waves.time[keep], "vco": waves.diff("v(vco_p)", "v(vco_n)")[keep],
-            "divided": waves.diff("v(div_p)", "v(div_n)")[keep], **figures}
+            "divided": waves.diff("v(div_p)", "v(div_n)")[keep],
+            "quadrature": waves.diff("v(divq_p)", "v(divq_n)")[keep], **figures}
 
 
 def startup_inputs(run):
@@ -553,11 +554,13 @@ def plot_divided(path, chain):
     top.set_ylabel("vco_p - vco_n (V)")
     top.text(0.01, 0.95, f"VCO output, {chain['f_vco_ghz']:.3f} GHz", transform=top.transAxes, va="top",
              fontsize=FONT_SIZE - 1, bbox=BOX)
-    bottom.plot(time, chain["divided"], color="C1", linewidth=1.2)
-    bottom.set_ylabel("div_p - div_n (V)")
+    bottom.plot(time, chain["divided"], color="C1", linewidth=1.2, label="I, div_p - div_n")
+    bottom.plot(time, chain["quadrature"], color="C2", linewidth=1.2, linestyle="--", label="Q, divq_p - divq_n")
+    bottom.legend(loc="lower right", fontsize=FONT_SIZE - 2)
+    bottom.set_ylabel("PLL inputs (V)")
     bottom.set_xlabel("Time (ns)")
     bottom.text(0.01, 0.95, f"PLL input, {chain['f_vco_ghz'] / chain['ratio']:.3f} GHz "
-                f"(ratio {chain['ratio']:.4f}), {chain['swing_mv']:.0f} mV pp",
+                f"(ratio {chain['ratio']:.4f}), {chain['swing_mv']:.0f} mV pp, Q at {chain['iq_phase_deg']:.1f} deg",
                 transform=bottom.transAxes, va="top", fontsize=FONT_SIZE - 1, bbox=BOX)
     # Headroom above each trace keeps its label clear of the waveform
     for axes, value in ((top, chain["vco"]), (bottom, chain["divided"])):

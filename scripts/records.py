@@ -320,7 +320,7 @@ vband   band_src 0 {{band_bit*{vdd}}}
 rband   band_src band 1k
 vtune   tune_src 0 {{tune_v}}
 rtune   tune_src vt 1k
-nlo     vcc 0 vt band enable iref vco_p vco_n div_p div_n lo24_model
+nlo     vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24_model
 
 .options reltol=1e-4
 .control

@@ -2,15 +2,17 @@
 * lo24_div2.spice  Second static divide-by-2 stage
 * ------------------------------------------------------------------------------
 
-.subckt lo24_div2 vcc gnd en enb vrep in_p in_n out_p out_n
+.subckt lo24_div2 vcc gnd en enb vrep in_p in_n out_p out_n qout_p qout_n
 
 * ==============================================================================
 * Master and slave latches
 * ==============================================================================
 * The slave feeds back into the master from its collectors, crossed for the
-* inversion. Only the slave's followers leave the stage.
+* inversion. The slave's followers give the I output and the master's, a
+* quarter of the output period earlier or later, the Q output. Each drives
+* a driver input of its own, so both latches are loaded alike.
 
-xmaster  vcc gnd en enb clk_p clk_n sq_n sq_p mq_p mq_n mout_p mout_n  lo24_latch2
+xmaster  vcc gnd en enb clk_p clk_n sq_n sq_p mq_p mq_n qout_p qout_n  lo24_latch2
 xslave   vcc gnd en enb clk_n clk_p mq_p mq_n sq_p sq_n out_p  out_n   lo24_latch2
 
 * ==============================================================================
@@ -31,13 +33,5 @@ xrb_n  clk_n  bias  gnd  rppd  w=1u  l=7.5u  m=1  b=0
 * at ss, 85 C and 2.25 V.
 xmb_on    vrep  enb  bias  vcc  sg13_hv_pmos  w=40u   l=0.45u  ng=4  m=1
 xmb_off   bias  en   vcc   vcc  sg13_hv_pmos  w=0.5u  l=0.45u  ng=1  m=1
-
-* ==============================================================================
-* Loads
-* ==============================================================================
-
-* dummy of the driver input, estimated at 20 fF
-xcd_p  mout_p  gnd  cap_cmim  w=3.6u  l=3.6u  m=1
-xcd_n  mout_n  gnd  cap_cmim  w=3.6u  l=3.6u  m=1
 
 .ends lo24_div2

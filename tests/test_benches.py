@@ -89,6 +89,7 @@ def test_chain_post_reports_ratio_and_swing(tmp_path, lower):
     time = np.arange(0, 6e-9, STEP)
     vco = 0.5 * np.sin(2 * np.pi * 24e9 * time)
     div = 0.3 * np.sin(2 * np.pi * 6e9 * time - 0.6)
+    divq = 0.3 * np.sin(2 * np.pi * 6e9 * time - 0.6 - np.pi / 2)
     # Clock pairs sharing 3 mA (div1) and 1.5 mA (div2) tails, one latch 10% lower
     shares = {"master": 1.0, "slave": 1.0, lower: 0.9}
     tails, currents = [], []
@@ -98,8 +99,10 @@ def test_chain_post_reports_ratio_and_swing(tmp_path, lower):
                 tails.append(f"@q.xlo.x{stage}.x{latch}_xq{device}.qnpn13g2[ie]")
                 currents.append(np.full_like(time, -amps * shares[latch] / 2))
     supply = np.full_like(time, -28e-3)
-    write(tmp_path / "chain.txt", ["time", "v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)", "i(vcc)", *tails],
-          [time, 1.5 + vco / 2, 1.5 - vco / 2, 2.0 + div / 2, 2.0 - div / 2, supply, *currents])
+    write(tmp_path / "chain.txt",
+          ["time", "v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)", "v(divq_p)", "v(divq_n)", "i(vcc)", *tails],
+          [time, 1.5 + vco / 2, 1.5 - vco / 2, 2.0 + div / 2, 2.0 - div / 2, 2.0 + divq / 2, 2.0 - divq / 2,
+           supply, *currents])
     done = subprocess.run([sys.executable, ROOT / "benches/chain_post.py"], capture_output=True, text=True,
                           env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "2.5", "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr

@@ -76,9 +76,11 @@ def make_run(run):
     time = np.arange(0, 6e-9, 1e-12)
     vco = 0.55 * np.sin(2 * np.pi * 24e9 * time)
     divided = 0.35 * np.tanh(5 * np.sin(2 * np.pi * 6e9 * time))
-    wrdata(run / CHAIN / "chain.txt", ["v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)"],
-           [time, 1.6 + vco / 2, 1.6 - vco / 2, 2 + divided / 2, 2 - divided / 2])
-    write(run / CHAIN / "post.log", "f_vco_ghz = 24.00000\nratio = 4.00000\nswing_mv = 700.0\n")
+    quadrature = 0.35 * np.tanh(5 * np.cos(2 * np.pi * 6e9 * time))
+    wrdata(run / CHAIN / "chain.txt", ["v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)", "v(divq_p)", "v(divq_n)"],
+           [time, 1.6 + vco / 2, 1.6 - vco / 2, 2 + divided / 2, 2 - divided / 2,
+            2 + quadrature / 2, 2 - quadrature / 2])
+    write(run / CHAIN / "post.log", "f_vco_ghz = 24.00000\nratio = 4.00000\nswing_mv = 700.0\niq_phase_deg = 90.00\n")
 
     # Start-up growing after 3 ns
     time = np.arange(0, 42e-9, 5e-12)

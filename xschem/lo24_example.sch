@@ -10,7 +10,7 @@ lo24_example.sch  Both views of lo24 into the PLL input
 T {Transistor view} -120 -300 0 0 0.4 0.4 {}
 C {lo24.sym} 0 0 0 0 {name=lo_transistor view=transistor}
 C {lab_pin.sym} 0 -140 0 0 {name=l1 sig_type=std_logic lab=vcc_transistor}
-C {gnd.sym} 0 140 0 0 {name=l2 lab=GND}
+C {gnd.sym} 0 220 0 0 {name=l2 lab=GND}
 C {lab_pin.sym} -120 -60 0 0 {name=l3 sig_type=std_logic lab=vtune_transistor}
 C {lab_pin.sym} -120 -20 0 0 {name=l4 sig_type=std_logic lab=band_transistor}
 C {lab_pin.sym} -120 20 0 0 {name=l5 sig_type=std_logic lab=enable_transistor}
@@ -58,6 +58,18 @@ N 740 -60 740 10 {}
 C {lab_pin.sym} 740 -60 0 1 {name=l12 sig_type=std_logic lab=vccpll_transistor}
 C {vsource.sym} 740 40 0 0 {name=Vpll_transistor value=\{vdd\} savecurrent=false}
 C {gnd.sym} 740 70 0 0 {name=l13 lab=GND}
+C {lab_pin.sym} 120 100 0 1 {name=l49 sig_type=std_logic lab=divq_p_transistor}
+C {lab_pin.sym} 120 140 0 1 {name=l50 sig_type=std_logic lab=divq_n_transistor}
+C {pll_input.sym} 900 260 0 0 {name=xpllq_transistor}
+C {lab_pin.sym} 830 240 0 0 {name=l51 sig_type=std_logic lab=divq_p_transistor}
+C {lab_pin.sym} 830 280 0 0 {name=l52 sig_type=std_logic lab=divq_n_transistor}
+C {gnd.sym} 900 330 0 0 {name=l53 lab=GND}
+N 900 190 900 160 {}
+N 900 160 1080 160 {}
+N 1080 160 1080 230 {}
+C {lab_pin.sym} 1080 160 0 1 {name=l54 sig_type=std_logic lab=vccpllq_transistor}
+C {vsource.sym} 1080 260 0 0 {name=Vpllq_transistor value=\{vdd\} savecurrent=false}
+C {gnd.sym} 1080 290 0 0 {name=l55 lab=GND}
 C {vsource.sym} -720 400 0 0 {name=Vcc_transistor value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -720 370 0 0 {name=l14 sig_type=std_logic lab=vcc_transistor}
 C {gnd.sym} -720 430 0 0 {name=l15 lab=GND}
@@ -89,7 +101,7 @@ C {gnd.sym} 540 430 0 0 {name=l24 lab=GND}
 T {Model view} 1780 -300 0 0 0.4 0.4 {}
 C {lo24.sym} 1900 0 0 0 {name=lo_model view=model}
 C {lab_pin.sym} 1900 -140 0 0 {name=l25 sig_type=std_logic lab=vcc_model}
-C {gnd.sym} 1900 140 0 0 {name=l26 lab=GND}
+C {gnd.sym} 1900 220 0 0 {name=l26 lab=GND}
 C {lab_pin.sym} 1780 -60 0 0 {name=l27 sig_type=std_logic lab=vtune_model}
 C {lab_pin.sym} 1780 -20 0 0 {name=l28 sig_type=std_logic lab=band_model}
 C {lab_pin.sym} 1780 20 0 0 {name=l29 sig_type=std_logic lab=enable_model}
@@ -108,6 +120,18 @@ N 2640 -60 2640 10 {}
 C {lab_pin.sym} 2640 -60 0 1 {name=l36 sig_type=std_logic lab=vccpll_model}
 C {vsource.sym} 2640 40 0 0 {name=Vpll_model value=\{vdd\} savecurrent=false}
 C {gnd.sym} 2640 70 0 0 {name=l37 lab=GND}
+C {lab_pin.sym} 2020 100 0 1 {name=l56 sig_type=std_logic lab=divq_p_model}
+C {lab_pin.sym} 2020 140 0 1 {name=l57 sig_type=std_logic lab=divq_n_model}
+C {pll_input.sym} 2800 260 0 0 {name=xpllq_model}
+C {lab_pin.sym} 2730 240 0 0 {name=l58 sig_type=std_logic lab=divq_p_model}
+C {lab_pin.sym} 2730 280 0 0 {name=l59 sig_type=std_logic lab=divq_n_model}
+C {gnd.sym} 2800 330 0 0 {name=l60 lab=GND}
+N 2800 190 2800 160 {}
+N 2800 160 2980 160 {}
+N 2980 160 2980 230 {}
+C {lab_pin.sym} 2980 160 0 1 {name=l61 sig_type=std_logic lab=vccpllq_model}
+C {vsource.sym} 2980 260 0 0 {name=Vpllq_model value=\{vdd\} savecurrent=false}
+C {gnd.sym} 2980 290 0 0 {name=l62 lab=GND}
 C {vsource.sym} 1180 400 0 0 {name=Vcc_model value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} 1180 370 0 0 {name=l38 sig_type=std_logic lab=vcc_model}
 C {gnd.sym} 1180 430 0 0 {name=l39 lab=GND}
@@ -179,6 +203,7 @@ value=".control
 set wr_singlescale
 set wr_vecnames
 save v(div_p_transistor) v(div_n_transistor) v(div_p_model) v(div_n_model)
+save v(divq_p_transistor) v(divq_n_transistor) v(divq_p_model) v(divq_n_model)
 tran 0.5p 20n 0 0.5p
-wrdata lo24_example.txt v(div_p_transistor) v(div_n_transistor) v(div_p_model) v(div_n_model)
+wrdata lo24_example.txt v(div_p_transistor) v(div_n_transistor) v(div_p_model) v(div_n_model) v(divq_p_transistor) v(divq_n_transistor) v(divq_p_model) v(divq_n_model)
 .endc"}

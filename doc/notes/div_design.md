@@ -10,8 +10,9 @@ of a current source, so the stack is one HBT shorter and fits a 2.25 V rail.
 The data pair Q3 and Q4 and the latching pair Q5 and Q6 share resistor loads
 R_C with R_C I_T = 300 mV. The master and slave loop runs from collector to
 base, and the emitter followers Q7 and Q8 sit outside the loop. The slave's
-followers drive the next stage, and the master's followers drive a dummy
-equal to the next stage's input.
+followers drive the next stage. In lo24_div1 the master's followers drive a
+dummy equal to the next stage's input. In lo24_div2 they drive the driver of
+the quadrature output, so both latches of that stage see a driver input.
 
 The clock enters through cap_cmim coupling capacitors with the bottom plate
 on the driven side. Both clock bases are biased from the replica line vrep
@@ -61,7 +62,7 @@ resistance.
 | sink switch (sg13_hv_nmos) | 10 um / 0.45 um | 5 um / 0.45 um |
 | clock coupling (cap_cmim) | 218 fF, 12 x 12 um | 97 fF, 8 x 8 um |
 | clock bias (rppd) | 2 kOhm, w 1 um, l 7.5 um | 2 kOhm, w 1 um, l 7.5 um |
-| master dummy (cap_cmim) | 20 fF, div2 input | 20 fF, driver input estimate |
+| master load | dummy cap_cmim, 20 fF, as the div2 input | Q driver input (qout_p, qout_n) |
 | bias pass switch (sg13_hv_pmos) | 40 um / 0.45 um, 4 fingers | 40 um / 0.45 um, 4 fingers |
 
 ## 4 Replica bias
