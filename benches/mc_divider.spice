@@ -71,7 +71,7 @@ cwire_qout_n  qout_n  0  8f
 set wr_singlescale
 set wr_vecnames
 tran 0.5p 5n 0 1p
-wrdata mc_divider.txt v(src_p) v(src_n) v(div_p) v(div_n)
+wrdata mc_divider.txt v(src_p) v(src_n) v(div_p) v(div_n) v(divq_p) v(divq_n)
 .endc
 
 .end

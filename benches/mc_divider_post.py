@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lo24.measure import (MeasureError, crossings, cycles_per_period, divided_correctly,  # noqa: E402
-                          source_division, swing_pp)
+                          phase_against_deg, quadrature_error_deg, source_division, swing_pp)
 from lo24.waves import WaveformError, read_wrdata  # noqa: E402
 
 MODULUS = 4
@@ -35,7 +35,7 @@ def load(folder):
     divided = waves.diff("v(div_p)", "v(div_n)")
     if time[-1] - time[0] < 2 * SETTLE:
         raise WaveformError(f"run covers {(time[-1] - time[0]) * 1e9:.2f} ns, too short to judge")
-    return time, clock, divided
+    return waves, time, clock, divided
 
 
 # ==============================================================================
@@ -65,6 +65,16 @@ def judge(time, clock, divided):
     return divides, swing, ratio
 
 
+def quadrature(time, divided, quad, divides):
+    """Q against I, as distance from 90 degrees; a sample that does not divide has none."""
+    if not divides:
+        return float("nan")
+    try:
+        return quadrature_error_deg(phase_against_deg(time, quad, divided, start=time[0] + SETTLE))
+    except MeasureError:
+        return float("nan")
+
+
 def lock_time(time, clock, divided):
     """End of the last cycle that did not span four clock cycles, from 0.5 ns on."""
     try:
@@ -79,14 +89,16 @@ def lock_time(time, clock, divided):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        time, clock, divided = load(folder)
+        waves, time, clock, divided = load(folder)
         divides, swing, ratio = judge(time, clock, divided)
+        iq_error = quadrature(time, divided, waves.diff("v(divq_p)", "v(divq_n)"), divides)
     except WaveformError as error:
         fail(str(error))
     print(f"divides = {divides}")
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"ratio = {ratio:.4f}")
     print(f"lock_ns = {lock_time(time, clock, divided) * 1e9:.3f}")
+    print(f"iq_error_deg = {iq_error:.3f}" if math.isfinite(iq_error) else "iq_error_deg = nan")
 
 
 if __name__ == "__main__":

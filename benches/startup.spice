@@ -43,9 +43,9 @@ xpll_q vccpllq 0 divq_p divq_n pll_input
 iseed_p 0 xlo.tank_p pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps} {t_enable+2p} {seed_amps} {t_enable+2.5p} 0)
 iseed_n xlo.tank_n 0 pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps} {t_enable+2p} {seed_amps} {t_enable+2.5p} 0)
 
-* Trapezoidal rule held at 1.5 ps. Its frequency error (about 0.4%) stays
-* within 0.02% from 3 ns to the end of the run, and the settle time comes out
-* within one divided cycle of a 0.5 ps run (doc/notes/startup_bench_time.md).
+* Trapezoidal rule held at 2 ps. It reads the frequency about 0.8% low, the
+* same at the end of the run as at the settle time, and the settle time comes
+* out within one divided cycle of a 1.5 ps run (doc/notes/startup_bench_time.md).
 .options method=trap
 .save v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
 
@@ -56,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 
 * wake-up with +1 mV, to 42 ns so that the last 3 ns is the settled reference
-tran 1.5p 42n 0 1.5p
+tran 2p 42n 0 2p
 wrdata plus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
 rusage time
 destroy all
@@ -64,7 +64,7 @@ destroy all
 * The opposite seed only has to show its phase, read at 8 ns
 alterparam seed=-1
 reset
-tran 1.5p 9n 0 1.5p
+tran 2p 9n 0 2p
 wrdata minus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
 rusage time
 .endc

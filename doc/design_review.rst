@@ -17,7 +17,9 @@ block's shortest bench was run once at the crossed corners (CR rows). The
 table below keeps each failing case with its severity, the fix that the
 design carries, and the run that covers it. A run named here is a bench of
 ``signoff/lo24.toml`` unless it names a stage configuration. Where no run
-covers a finding yet, the last column says so.
+covers a finding yet, the last column says so. The quadrature output was
+reviewed after it was built, from its netlists and with runs of its own (QR
+rows).
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +283,42 @@ covers a finding yet, the last column says so.
      - The fault entry names lvs, which reports the slave R3 at 0.57 um
        against 1.13 um.
      - lo24_div1 configuration (fault tail_resistor)
+   * - QR1
+     - Quadrature output, reviewed after it was built. The I/Q phase row
+       ran without mismatch. Over 30 fixed-seed mismatch samples at 2.25 V
+       and -20 C, Q against I spread from 87.56 to 91.18 degrees at tt and
+       from 87.04 to 91.77 degrees at slow_cold (sigma 1.25, worst sample
+       2.96 degrees from 90), so mismatch alone takes the whole 3 degrees.
+     - minor
+     - No circuit change. The yield runs now also measure Q against I, and
+       own row iq_phase_mismatch holds every sample within 3 degrees of 90.
+       The datasheet gives the spread.
+     - mc_divider (own row iq_phase_mismatch, 30 samples at every corner)
+   * - QR2
+     - With 8 fF more on each Q net between div2 and its driver, the I/Q
+       error at slow_cold, band 1, vtune 2.0 V rose from 0.89 to 3.66
+       degrees (0.35 degree per fF). The drawn Q ports sit 64 um apart
+       against 21 um for I, and extract 1.5 fF more a side, while the wire
+       estimate gives both paths 8 fF.
+     - minor
+     - No change in the blocks. The datasheet states that the Q route from
+       div2 to its driver must match the I route within about 5 fF a side.
+     - not covered by a row (datasheet floorplan note)
+   * - QR3
+     - The I/Q row took the distance from the nearer of 90 and 270 degrees,
+       so a Q output of the wrong sign (269.1 degrees at tt, band 1, vtune
+       2.0 V with its pins swapped) passed with 0.89 degrees of error.
+     - minor
+     - The error is now the distance from 90 degrees with Q leading, so a
+       swapped Q reads about 180 degrees.
+     - chain (own row iq_phase_error); tests/test_quadrature.py
+   * - QR4
+     - The 142 degrees between the start-up phases of the +1 mV and -1 mV
+       seeds at tt, band 1, vtune 1.25 V came from a run with the drawn
+       driver and buffer. The committed netlists give 157 degrees.
+     - note
+     - None needed.
+     - startup
 
 2 Power-down stress
 ===================

@@ -238,11 +238,14 @@ def phase_against_deg(time, value, reference, start=None, stop=None):
 
 
 def quadrature_error_deg(phase):
-    """Distance of a phase from the nearer of 90 and 270 degrees."""
+    """Distance of the phase of Q against I from 90 degrees, Q leading.
+
+    A Q output of the wrong sign, near 270 degrees, reads about 180 degrees
+    of error, so a swapped pair cannot pass as quadrature.
+    """
     if not np.isfinite(phase):
         raise MeasureError(f"phase {phase} is not finite")
-    phase = phase % 360.0
-    return float(min(abs(phase - 90.0), abs(phase - 270.0)))
+    return float(abs((phase - 90.0 + 180.0) % 360.0 - 180.0))
 
 
 # ==============================================================================

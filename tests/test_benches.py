@@ -285,3 +285,34 @@ def test_startup_post_fails_on_a_dead_wake_up(tmp_path):
     assert done.returncode != 0
     assert "no settled oscillation" in done.stderr
     assert "settle_ns" not in figures
+
+
+# ==============================================================================
+# mc_divider quadrature
+# ==============================================================================
+
+def write_sample(path, shift_deg, divided_hz=6.15e9):
+    time, clock, divided = divider_waves(out_hz=divided_hz)
+    quad = 0.35 * np.sin(2 * np.pi * divided_hz * time - 0.7 + np.radians(shift_deg))
+    write(path / "mc_divider.txt", ["time", "v(src_p)", "v(src_n)", "v(div_p)", "v(div_n)", "v(divq_p)", "v(divq_n)"],
+          [time, 1 + clock / 2, 1 - clock / 2, 2 + divided / 2, 2 - divided / 2, 2 + quad / 2, 2 - quad / 2])
+
+
+def mc_figures(folder):
+    done = subprocess.run([sys.executable, ROOT / "benches/mc_divider_post.py", folder], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return dict(line.split(" = ") for line in done.stdout.splitlines())
+
+
+@pytest.mark.parametrize("shift, error", [(90.0, 0.0), (87.5, 2.5), (93.0, 3.0), (-90.0, 180.0)])
+def test_divider_post_quadrature_error(tmp_path, shift, error):
+    write_sample(tmp_path, shift)
+    figures = mc_figures(tmp_path)
+    assert figures["divides"] == "1"
+    assert float(figures["iq_error_deg"]) == pytest.approx(error, abs=0.2)
+
+
+def test_divider_post_has_no_quadrature_without_division(tmp_path):
+    write_sample(tmp_path, 90.0, divided_hz=12.3e9)
+    figures = mc_figures(tmp_path)
+    assert figures["divides"] == "0" and figures["iq_error_deg"] == "nan"

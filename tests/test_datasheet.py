@@ -58,6 +58,32 @@ def write(path, text):
     path.write_text(text)
 
 
+CARD = """* lo24 model card
+.model lo24_model lo24 (
++ l_tank     = 2.5e-10
++ c_min_0    = {c_min:.6e}
++ c_var_0    = 2.0e-14
++ v_mid_0    = 1.39
++ v_width_0  = 0.28
++ c_min_1    = 1.57e-13
++ c_var_1    = 2.0e-14
++ v_mid_1    = 1.40
++ v_width_1  = 0.27
++ t_start    = 3.5
++ t_rise     = 0.56
++ df_wake    = -0.0027
++ t_wake     = 1.77
++ vco_cm     = 1.56
++ vco_pp     = 1.28
++ div_cm     = 2.32
++ div_pp     = 0.70
++ i_run      = 0.036
++ i_sleep    = 1.5e-09
++ r_iref     = 12893
++ )
+"""
+
+
 def make_run(run):
     values = VALUES + "".join(f'divider_yield,"{corner} temp=-20 vdd=2.25, mean of 30 samples",1.0,,schematic\n'
                               for corner in CORNERS)
@@ -71,6 +97,7 @@ def make_run(run):
         folder.mkdir(parents=True)
         tuning.write_points(folder / "transistor.csv", points)
         tuning.write_points(folder / "model.csv", {key: hertz * 1.0005 for key, hertz in points.items()})
+        write(folder / "lo24_model.mod", CARD.format(c_min=170e-15 + shift * 1e-24))
 
     # Chain at 24 GHz, divided by four
     time = np.arange(0, 6e-9, 1e-12)
@@ -176,12 +203,33 @@ def test_garbled_file_stops_before_any_plot(run, tmp_path, capsys, name, case):
 
 def test_table_goes_between_the_datasheet_markers(run, tmp_path):
     sheet = tmp_path / "sheet.md"
-    sheet.write_text(f"# Sheet\n\nBefore.\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n\nAfter.\n")
+    sheet.write_text(f"# Sheet\n\nBefore.\n\n{datasheet.BEGIN}\nold table\n{datasheet.END}\n\nBetween.\n\n"
+                     f"{datasheet.MODEL_BEGIN}\nold card\n{datasheet.MODEL_END}\n\nAfter.\n")
     out = tmp_path / "doc"
     assert datasheet.main(["--run", str(run), "--out", str(out), "--datasheet", str(sheet)]) == 0
     text = sheet.read_text()
-    assert "old table" not in text and text.startswith("# Sheet") and text.rstrip().endswith("After.")
+    assert "old table" not in text and "old card" not in text
+    assert text.startswith("# Sheet") and "Between." in text and text.rstrip().endswith("After.")
     assert "| divided_swing " in text and str(run) in text
+    card = next(line for line in text.splitlines() if line.startswith("| c_min_0 "))
+    assert [cell.strip() for cell in card.split("|")[1:-1]][1] == "fF"
+    assert float(card.split("|")[3]) == pytest.approx(170, rel=1e-3)
+    l_tank = next(line for line in text.splitlines() if line.startswith("| l_tank "))
+    assert float(l_tank.split("|")[3]) == pytest.approx(250)
+
+
+@pytest.mark.parametrize("text", [None, "* lo24 model card\n.model lo24_model lo24 (\n+ l_tank = 2.5e-10\n+ )\n",
+                                  "* lo24 model card\n.model lo24_model lo24 (\n+ l_tank = two\n+ )\n"])
+def test_missing_or_garbled_card_stops_before_any_plot(run, tmp_path, capsys, text):
+    card = run / "spec" / "model" / "fast_hot" / "lo24_model.mod"
+    if text is None:
+        card.unlink()
+    else:
+        card.write_text(text)
+    out = tmp_path / "doc"
+    assert build(run, out) != 0
+    assert "lo24_model.mod" in capsys.readouterr().err
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("body", ["no markers at all\n", "{end}\n{begin}\n", "{begin}\n{begin}\n{end}\n"])

@@ -41,7 +41,7 @@ def test_lag_reads_above_half_a_cycle():
 def test_swapped_pair_reads_the_other_quadrant():
     time, i, q = pair(87.0)
     assert measure.phase_against_deg(time, i, q) == pytest.approx(273.0, abs=0.2)
-    assert measure.quadrature_error_deg(measure.phase_against_deg(time, i, q)) == pytest.approx(3.0, abs=0.2)
+    assert measure.quadrature_error_deg(measure.phase_against_deg(time, i, q)) == pytest.approx(177.0, abs=0.2)
 
 
 @pytest.mark.parametrize("amplitudes", [(0.35, 0.1), (0.1, 0.35)])
@@ -58,8 +58,9 @@ def test_window_limits_the_edges():
     assert measure.phase_apart_deg(early, 0.0) < 0.2
 
 
-@pytest.mark.parametrize("phase, error", [(90.0, 0.0), (270.0, 0.0), (87.0, 3.0), (273.0, 3.0), (93.0, 3.0),
-                                          (267.0, 3.0), (0.0, 90.0), (180.0, 90.0), (359.0, 89.0)])
+@pytest.mark.parametrize("phase, error", [(90.0, 0.0), (270.0, 180.0), (87.0, 3.0), (273.0, 177.0), (93.0, 3.0),
+                                          (267.0, 177.0), (0.0, 90.0), (180.0, 90.0), (359.0, 91.0),
+                                          (450.0, 0.0)])
 def test_quadrature_error(phase, error):
     assert measure.quadrature_error_deg(phase) == pytest.approx(error)
 
@@ -122,8 +123,8 @@ def chain_post(folder):
                           env={"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "2.5", "PATH": "/usr/bin:/bin"})
 
 
-@pytest.mark.parametrize("shift, phase, error", [(-90.0, 270.0, 0.0), (90.0, 90.0, 0.0), (87.0, 87.0, 3.0),
-                                                 (-84.0, 276.0, 6.0)])
+@pytest.mark.parametrize("shift, phase, error", [(-90.0, 270.0, 180.0), (90.0, 90.0, 0.0), (87.0, 87.0, 3.0),
+                                                 (-84.0, 276.0, 174.0)])
 def test_chain_post_quadrature_figures(tmp_path, shift, phase, error):
     write_chain(tmp_path / "chain.txt", shift)
     done = chain_post(tmp_path)

@@ -91,3 +91,22 @@ slow_cold, band 1, vtune 0.5 V the phases were 136 degrees apart at 1.5 ps,
 0.23 mV on the tank at 1.5 ns, while the seeded runs had rung down from
 0.82 mV to 0.02 mV by 1.0 ns, before the oscillation grows. The seed therefore
 no longer sets the phase on its own in this netlist.
+
+## 4 Step of 2 ps
+
+With the quadrature driver and its PLL input added, a whole sign-off run took
+2191 s on a shared machine, over the 30 minutes that CI may take, and the
+start-up bench was 39% of its simulation time. The step was raised from 1.5
+to 2 ps. The same decks of commit 4f7c31e (extracted divider stages, the rest
+schematic) were run at both steps on one core each, on 2026-12-20.
+
+| Point | settle_ns at 1.5 ps | settle_ns at 2 ps | CPU at 2 ps |
+|---|---|---|---|
+| tt, band 0, vtune 0.5 V | 4.627 | 4.683 | 192 s |
+| slow_cold, band 1, vtune 2.0 V | 6.536 | 6.676 | 241 s |
+
+Both moves are within one divided cycle (0.16 to 0.18 ns), and the settled
+drift stayed at 0.001%. A 12 ns piece of the tt deck took 54 s at 1.5 ps, so
+the whole run at 1.5 ps takes about 230 s against 192 s at 2 ps. The angle
+between the phases of the two seeds moved from 165.5 to 169.8 degrees at the
+tt point and from 128.9 to 122.2 degrees at the slow_cold point.
