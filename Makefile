@@ -157,10 +157,11 @@ divider-window: netlist layout
 # Datasheet
 # ==============================================================================
 # Plots and the characteristics table in doc/, from a whole sign-off run
-RUN ?= build/signoff/lo24
+RUN   ?= build/signoff/lo24
+LABEL ?= in $(RUN)
 
 datasheet:
-	$(PYTHON) scripts/datasheet.py --run $(RUN) --datasheet doc/datasheet.md
+	$(PYTHON) scripts/datasheet.py --run $(RUN) --datasheet doc/datasheet.md --label "$(LABEL)"
 
 clean:
 	rm -rf build

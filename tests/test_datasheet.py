@@ -301,6 +301,11 @@ def test_minimum_and_maximum_over_corners(order, tmp_path):
 # Places and printed figures
 # ==============================================================================
 
+def test_place_of_one_sample():
+    corner, conditions, raw, samples = datasheet.parse_where("slow_cold temp=-20 vdd=2.25 sample 3", CORNERS)
+    assert corner == "slow_cold" and conditions["vdd"] == 2.25 and raw["sample"] == "3" and samples == 0
+
+
 def test_place_with_samples():
     corner, conditions, raw, samples = datasheet.parse_where("slow_cold temp=-20 vdd=2.25, mean of 30 samples",
                                                              CORNERS)

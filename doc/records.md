@@ -30,33 +30,33 @@ process on one thread, with the trapezoidal rule and a largest step of 2 ns.
 Breakpoints in the enable source place time points at the ends of every
 window.
 
-The record was made by `python3 scripts/records.py --build build/run/records
-wakes` on 2026-12-20. The bench simulated lo24_ctrl, lo24_bias, lo24_vco,
-lo24_buffer and lo24_driver as schematics and every other cell of its netlist
-as extracted layout. The results at each corner are listed below.
+The record was made by `python3 scripts/records.py wakes` on 2026-12-20. The
+bench simulated lo24_ctrl, lo24_bias, lo24_vco, lo24_buffer and lo24_driver as
+schematics and every other cell of its netlist as extracted layout. The
+results at each corner are listed below.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| model bench run | 2026-12-20 12:15 | 2026-12-20 12:16 | 2026-12-20 12:18 |
-| df_wake of the card (ppm) | -2694 | -2331 | -2723 |
-| t_wake of the card (ns) | 1.771 | 1.063 | 1.855 |
+| model bench run | 2026-12-20 15:26 | 2026-12-20 15:29 | 2026-12-20 15:32 |
+| df_wake of the card (ppm) | -2744 | -2338 | -2768 |
+| t_wake of the card (ns) | 1.690 | 1.015 | 1.855 |
 | vtune (V) | 1.375 | 1.375 | 1.375 |
 | transistor Kvco there (MHz/V) | 2125 | 2235 | 1969 |
 | settled frequency (GHz) | 23.43742 | 22.90876 | 24.05079 |
 | wakes | 1000 | 1000 | 1000 |
-| largest error (ppm) | 0.000125 | 0.000128 | 0.000131 |
-| mean error (ppm) | 8.16e-05 | 8.48e-05 | 8.01e-05 |
+| largest error (ppm) | 0.000127 | 0.000128 | 0.000131 |
+| mean error (ppm) | 8.35e-05 | 8.48e-05 | 8e-05 |
 | spread of the error (ppm) | 0.000163 | 0.000163 | 0.00017 |
-| worst wake, counted from 1 | 276 | 276 | 496 |
-| error of the worst wake (ppm) | 0.000125 | 0.000128 | 0.000131 |
-| sleep before the worst wake (ns) | 144.4 | 144.4 | 21.5 |
+| worst wake, counted from 1 | 341 | 341 | 496 |
+| error of the worst wake (ppm) | 0.000127 | 0.000128 | 0.000131 |
+| sleep before the worst wake (ns) | 20.2 | 20.2 | 21.5 |
 | largest phase left at a wake (cycles) | 2.1e-06 | 2.1e-06 | 2.2e-06 |
 | largest age left at a wake (ns) | 9.1e-08 | 9.1e-08 | 9.1e-08 |
 | wakes over 0.1 % | 0 | 0 | 0 |
 | simulated time (us) | 995.4 | 995.4 | 995.4 |
-| time points | 612443 | 609381 | 612524 |
-| ngspice wall time (s) | 10.8 | 12.8 | 10.6 |
-| ngspice CPU time (s) | 10.8 | 12.8 | 10.6 |
+| time points | 612445 | 609381 | 612517 |
+| ngspice wall time (s) | 14.6 | 11.1 | 13.8 |
+| ngspice CPU time (s) | 14.5 | 11.1 | 13.8 |
 
 Every wake is within the tolerance, and the largest error at any corner is
 0.000131 ppm.
@@ -86,18 +86,18 @@ curve from lo24/tuning.py. The last column compares the phase-slope curve with
 the model bench's own runs of the model, which count zero crossings of the 24
 GHz output.
 
-The record was made by `python3 scripts/records.py --build build/run/records
-curves` on 2026-12-20. The bench simulated lo24_ctrl, lo24_bias, lo24_vco,
-lo24_buffer and lo24_driver as schematics and every other cell of its netlist
-as extracted layout. The results are listed below.
+The record was made by `python3 scripts/records.py curves` on 2026-12-20. The
+bench simulated lo24_ctrl, lo24_bias, lo24_vco, lo24_buffer and lo24_driver as
+schematics and every other cell of its netlist as extracted layout. The
+results are listed below.
 
 | Corner | Band | Range (GHz) | Largest error (%) | At (V) | Peak Kvco (MHz/V) | At (V) | Smallest Kvco (MHz/V) | Monotonic | Against the bench's model (ppm) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 22.856 to 24.144 | -0.0691 | 1.750 | 2289 | 1.4125 | 16.8 | yes | +1.33 |
-| tt | 1 | 23.883 to 25.361 | -0.0773 | 1.750 | 2780 | 1.4125 | 13.5 | yes | +1.13 |
-| slow_cold | 0 | 22.401 to 23.679 | -0.0611 | 1.750 | 2556 | 1.4250 | 6.8 | yes | -0.93 |
-| slow_cold | 1 | 23.507 to 24.995 | -0.0689 | 1.750 | 3112 | 1.4375 | 5.7 | yes | +1.06 |
-| fast_hot | 0 | 23.403 to 24.677 | -0.0587 | 1.750 | 2102 | 1.3750 | 30.5 | yes | +1.09 |
+| tt | 0 | 22.856 to 24.144 | -0.0691 | 1.750 | 2289 | 1.4125 | 16.8 | yes | -0.93 |
+| tt | 1 | 23.883 to 25.361 | -0.0773 | 1.750 | 2780 | 1.4125 | 13.5 | yes | +1.03 |
+| slow_cold | 0 | 22.401 to 23.679 | -0.0611 | 1.750 | 2556 | 1.4250 | 6.8 | yes | -1.12 |
+| slow_cold | 1 | 23.507 to 24.995 | -0.0689 | 1.750 | 3112 | 1.4375 | 5.7 | yes | +1.19 |
+| fast_hot | 0 | 23.403 to 24.677 | -0.0587 | 1.750 | 2102 | 1.3750 | 30.5 | yes | +1.19 |
 | fast_hot | 1 | 24.350 to 25.797 | -0.0705 | 1.750 | 2499 | 1.3750 | 26.3 | yes | +1.39 |
 
 Every transistor point is within the model agreement limit.
@@ -106,9 +106,9 @@ The model bench runs and the ngspice run times of the curves are listed below.
 
 | Corner | Model bench run | Wall (s) | CPU (s) |
 |---|---|---|---|
-| tt | 2026-12-20 12:15 | 0.7 | 0.7 |
-| slow_cold | 2026-12-20 12:16 | 0.6 | 0.6 |
-| fast_hot | 2026-12-20 12:18 | 0.5 | 0.5 |
+| tt | 2026-12-20 15:26 | 0.8 | 0.8 |
+| slow_cold | 2026-12-20 15:29 | 0.7 | 0.7 |
+| fast_hot | 2026-12-20 15:32 | 0.8 | 0.8 |
 
 ![Tuning curves and Kvco of both bands at every corner](record_curves.png)
 
