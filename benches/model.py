@@ -43,12 +43,9 @@ SEED_AMPS = 0.5e-3 * 0.35e-12 / 2e-12
 R_VCO = 39.0
 R_DIV = 100.0
 
-POINT_HEAD = """* tuning points of the VCO, worker {worker}
-.include {header}
-.include {netlist}
-.include {root}/spice/lo24_wires.spice
-
-.param band_bit=0 tune_v=0.5
+# Supplies, reference and controls of the transistor points and of the model,
+# the band and tuning voltage set by alterparam
+SOURCES = """.param band_bit=0 tune_v=0.5
 
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
@@ -60,7 +57,14 @@ vband   band_src 0 {{band_bit*{vdd}}}
 rband   band_src band 1k
 vtune   tune_src 0 {{tune_v}}
 rtune   tune_src vt 1k
+"""
 
+POINT_HEAD = """* tuning points of the VCO, worker {worker}
+.include {header}
+.include {netlist}
+.include {root}/spice/lo24_wires.spice
+
+{sources}
 xctrl   vcc 0 enable band en enb bank                  lo24_ctrl
 xbias   vcc 0 en enb iref vbn vg vrep1 vrep2 vbt       lo24_bias
 xvco    vcc 0 en enb vbt vg vt bank tank_p tank_n      lo24_vco
@@ -87,29 +91,8 @@ wrdata {name} v(vco_p) v(vco_n)
 destroy all
 """
 
-WAKE = """* wake-up of the whole LO
-.include {header}
-.include {netlist}
-.include {root}/spice/lo24.spice
-.include {root}/benches/pll_input.spice
-
-vcc     vcc      0 {vdd}
-vref    vrefsup  0 {vdd}
-iref    vrefsup  iref 100u
-rref    vrefsup  iref 10meg
-vpll    vccpll   0 {vdd}
-vpllq   vccpllq  0 {vdd}
-venable en_src   0 pwl(0 0 {t_enable} 0 {t_edge} {vdd})
-renable en_src   enable 1k
-vband   band_src 0 0
-rband   band_src band 1k
-vtune   tune_src 0 1.25
-rtune   tune_src vt 1k
-
-xlo    vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24
-xpll   vccpll  0 div_p  div_n  pll_input
-xpll_q vccpllq 0 divq_p divq_n pll_input
-
+# Wake-up transient after the whole-LO head of lo24/bench.py
+WAKE = """
 iseed_p 0 xlo.tank_p pwl(0 0 {t_enable} 0 {seed_on} {seed} {seed_hold} {seed} {seed_off} 0)
 iseed_n xlo.tank_n 0 pwl(0 0 {t_enable} 0 {seed_on} {seed} {seed_hold} {seed} {seed_off} 0)
 
@@ -132,18 +115,7 @@ set num_threads=1
 .endc
 .include {card}
 
-.param band_bit=0 tune_v=0.5
-vcc     vcc      0 {vdd}
-vref    vrefsup  0 {vdd}
-iref    vrefsup  iref 100u
-rref    vrefsup  iref 10meg
-venable en_src   0 {vdd}
-renable en_src   enable 1k
-vband   band_src 0 {{band_bit*{vdd}}}
-rband   band_src band 1k
-vtune   tune_src 0 {{tune_v}}
-rtune   tune_src vt 1k
-nlo     vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24_model
+{sources}nlo     vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24_model
 
 .control
 set wr_singlescale
@@ -173,14 +145,15 @@ def transistor_runs(conditions):
     fields = dict(header=conditions.header, netlist=conditions.netlist, root=ROOT, vdd=conditions.vdd)
     decks = {}
     for worker in range(WORKERS):
-        text = POINT_HEAD.format(worker=worker, **fields)
+        text = POINT_HEAD.format(worker=worker, sources=SOURCES.format(vdd=conditions.vdd), **fields)
         for band, vtune in points[worker::WORKERS]:
             text += POINT.format(band=band, vtune=vtune, step="0.5p", stop=POINT_STOP, name=point_name(band, vtune))
         decks[f"points{worker}"] = text + ".endc\n.end\n"
 
-    decks["wake"] = WAKE.format(t_enable=T_ENABLE, t_edge=T_ENABLE + 50e-12, seed=SEED_AMPS,
-                                seed_on=T_ENABLE + 0.5e-12, seed_hold=T_ENABLE + 2e-12, seed_off=T_ENABLE + 2.5e-12,
-                                stop=WAKE_STOP, **fields)
+    enable = f"pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 50e-12} {conditions.vdd})"
+    decks["wake"] = conditions.head("wake-up of the whole LO", enable=enable, band=0, vtune=1.25) + WAKE.format(
+        t_enable=T_ENABLE, seed=SEED_AMPS, seed_on=T_ENABLE + 0.5e-12, seed_hold=T_ENABLE + 2e-12,
+        seed_off=T_ENABLE + 2.5e-12, stop=WAKE_STOP)
     run_ngspice_all(folder, decks)
 
 
@@ -318,7 +291,7 @@ def model_runs(conditions, card, wake):
     # Each point runs until the wake offset has decayed to a part in 10^7
     settle = wake["t_start"] + 4 * wake["t_rise"] + max(16 * wake["t_wake"], 1.0)
     stop = (settle + 1.0) * 1e-9
-    text = MODEL_HEAD.format(osdi=osdi, card=card, vdd=conditions.vdd)
+    text = MODEL_HEAD.format(osdi=osdi, card=card, sources=SOURCES.format(vdd=conditions.vdd))
     for band in BANDS:
         for vtune in TUNE:
             text += POINT.format(band=band, vtune=vtune, step="1p", stop=stop, name="model_" + point_name(band, vtune))
