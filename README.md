@@ -167,6 +167,14 @@ nothing else running on the machine, so it stays within 30 minutes by 9 s.
 The sign-off of signoff/lo24.toml took 1436 s and its two planted faults
 205 s. Every configuration ends SIGNOFF PASS.
 
+The release run, `signoff run --release` on each of the five configurations
+after `make netlist layout model test` on a clean clone of commit a25207b (the
+CI commit with the datasheet and records added), ended SIGNOFF PASS on every
+configuration on 2026-12-20, with nothing open. The later commit d5c4614
+only moves the model bench's wake-up deck onto the shared whole-LO head, and
+a model bench run at tt on it gave the same figures; no full run was made on
+it.
+
 ## 5 Files
 
 | Folder | Contents |
