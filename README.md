@@ -172,8 +172,11 @@ after `make netlist layout model test` on a clean clone of commit a25207b (the
 CI commit with the datasheet and records added), ended SIGNOFF PASS on every
 configuration on 2026-12-20, with nothing open. The later commit d5c4614
 only moves the model bench's wake-up deck onto the shared whole-LO head, and
-a model bench run at tt on it gave the same figures; no full run was made on
-it.
+a model bench run at tt on it gave the same figures. CI on a clean clone of
+commit 8a0a8bd, the last that changes anything but this paragraph, passed
+with every configuration at SIGNOFF PASS in 1810 s on 8 cores, 10 s over 30
+minutes, so CI sits on its time limit and the next change must win time back
+(doc/notes/ci_time.md).
 
 ## 5 Files
 
