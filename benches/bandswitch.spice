@@ -3,6 +3,8 @@
 * ------------------------------------------------------------------------------
 .include ../spice/lo24_div1.spice
 .include ../spice/lo24_wires.spice
+.include lo_input.spice
+.include loop_filter.spice
 
 .param band_from=0 tune_v=1.25
 .param t_switch=2n t_edge=100p
@@ -12,6 +14,7 @@
 * ==============================================================================
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
+vlo     vcclo    0 {vdd}
 * reference with 10 MOhm output resistance
 iref    vrefsup  iref 100u
 rref    vrefsup  iref 10meg
@@ -20,7 +23,7 @@ renable en_src   enable 1k
 vband   band_src 0 pwl(0 {band_from*vdd} {t_switch} {band_from*vdd} {t_switch+t_edge} {(1-band_from)*vdd})
 rband   band_src band 1k
 vtune   tune_src 0 {tune_v}
-rtune   tune_src vt 1k
+xfilter tune_src vt 0 loop_filter
 
 * ==============================================================================
 * Blocks under test and load
@@ -33,6 +36,7 @@ xdiv1   vcc 0 en enb vrep1 vco_p vco_n half_p half_n   lo24_div1
 
 * There is no div2 here, so its wire pins go to ground.
 xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 0 0 vbn vrep1 vrep2 lo24_wires
+xload   vcclo 0 vco_p vco_n lo_input
 
 * Settled start, as in the tune bench
 iseed   tank_n   tank_p pwl(0 16m 2p 0)

@@ -3,6 +3,8 @@
 * ------------------------------------------------------------------------------
 .include ../spice/lo24.spice
 .include pll_input.spice
+.include lo_input.spice
+.include loop_filter.spice
 
 .param band=0 vtune=1.25
 
@@ -20,12 +22,13 @@ iref    vrefsup iref 100u
 rref    vrefsup iref 10meg
 vpll    vccpll  0  {vdd}
 vpllq   vccpllq 0  {vdd}
+vlo     vcclo    0 {vdd}
 venable en_src  0  {vdd}
 renable en_src  enable 1k
 vband   band_src 0 {band*vdd}
 rband   band_src band 1k
 vtune   tune_src 0 {vtune}
-rtune   tune_src vt 1k
+xfilter tune_src vt 0 loop_filter
 
 * ==============================================================================
 * Device under test and load
@@ -33,6 +36,7 @@ rtune   tune_src vt 1k
 xlo    vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24
 xpll   vccpll  0 div_p  div_n  pll_input
 xpll_q vccpllq 0 divq_p divq_n pll_input
+xload  vcclo   0 vco_p  vco_n  lo_input
 
 * Settled start: a 20 ps kick puts about 40 fC on each side of the tank, so
 * the oscillation starts near its amplitude instead of growing from noise

@@ -56,14 +56,17 @@ renable en_src   enable 1k
 vband   band_src 0 {{band_bit*{vdd}}}
 rband   band_src band 1k
 vtune   tune_src 0 {{tune_v}}
-rtune   tune_src vt 1k
+xfilter tune_src vt 0 loop_filter
 """
 
 POINT_HEAD = """* tuning points of the VCO, worker {worker}
 .include {header}
 .include {netlist}
 .include {root}/spice/lo24_wires.spice
+.include {root}/benches/lo_input.spice
+.include {root}/benches/loop_filter.spice
 
+vlo     vcclo    0 {vdd}
 {sources}
 xctrl   vcc 0 enable band en enb bank                  lo24_ctrl
 xbias   vcc 0 en enb iref vbn vg vrep1 vrep2 vbt       lo24_bias
@@ -71,6 +74,7 @@ xvco    vcc 0 en enb vbt vg vt bank tank_p tank_n      lo24_vco
 xbuffer vcc 0 en enb vbn tank_p tank_n vco_p vco_n     lo24_buffer
 xdiv1   vcc 0 en enb vrep1 vco_p vco_n half_p half_n   lo24_div1
 xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 0 0 vbn vrep1 vrep2 lo24_wires
+xload   vcclo 0 vco_p vco_n lo_input
 
 * Settled start, as in the tune bench: 16 mA through the inductor at the
 * operating point, released within 2 ps
@@ -114,6 +118,7 @@ pre_osdi {osdi}
 set num_threads=1
 .endc
 .include {card}
+.include {root}/benches/loop_filter.spice
 
 {sources}nlo     vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24_model
 
@@ -291,7 +296,7 @@ def model_runs(conditions, card, wake):
     # Each point runs until the wake offset has decayed to a part in 10^7
     settle = wake["t_start"] + 4 * wake["t_rise"] + max(16 * wake["t_wake"], 1.0)
     stop = (settle + 1.0) * 1e-9
-    text = MODEL_HEAD.format(osdi=osdi, card=card, sources=SOURCES.format(vdd=conditions.vdd))
+    text = MODEL_HEAD.format(osdi=osdi, card=card, root=ROOT, sources=SOURCES.format(vdd=conditions.vdd))
     for band in BANDS:
         for vtune in TUNE:
             text += POINT.format(band=band, vtune=vtune, step="1p", stop=stop, name="model_" + point_name(band, vtune))

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lo24 import measure                      # noqa: E402
+from lo24 import measure, tuning              # noqa: E402
 from lo24.waves import WaveformError, read_wrdata  # noqa: E402
 
 POINTS = {(0, 0.5): "tune_b0_v0.5.txt", (0, 2.0): "tune_b0_v2.0.txt",
@@ -86,15 +86,16 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         ends = {point: checked_end(folder / name) for point, name in POINTS.items()}
-        tuning = measure.tuning_figures({point: end["hertz"] for point, end in ends.items()})
-    except (WaveformError, measure.MeasureError, TuneError) as error:
+        ranges = {band: tuple(sorted(ends[(band, tune)]["hertz"] for tune in (0.5, 2.0))) for band in tuning.BANDS}
+        covered = tuning.coverage(ranges)
+    except (WaveformError, measure.MeasureError, tuning.TuningError, TuneError) as error:
         sys.exit(f"tune_post: {error}")
 
     for (band, tune), end in ends.items():
         print(f"f_b{band}_v{tune * 10:02.0f}_ghz = {end['hertz'] / 1e9:.4f}")
-    print(f"f_low_ghz = {tuning['f_low'] / 1e9:.4f}")
-    print(f"f_high_ghz = {tuning['f_high'] / 1e9:.4f}")
-    print(f"overlap_mhz = {tuning['overlap'] / 1e6:.1f}")
+    print(f"f_low_ghz = {covered['f_low'] / 1e9:.4f}")
+    print(f"f_high_ghz = {covered['f_high'] / 1e9:.4f}")
+    print(f"overlap_mhz = {covered['overlap'] / 1e6:.1f}")
     print(f"tank_amp_min_v = {min(end['swing_min'] for end in ends.values()):.4f}")
     print(f"tank_amp_max_v = {max(end['swing_max'] for end in ends.values()):.4f}")
     print(f"vg_peak_v = {max(end['gate_peak'] for end in ends.values()):.4f}")

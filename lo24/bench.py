@@ -19,26 +19,30 @@ HEAD = """* {title}
 .include {netlist}
 .include {root}/spice/lo24.spice
 .include {root}/benches/pll_input.spice
+.include {root}/benches/lo_input.spice
+.include {root}/benches/loop_filter.spice
 
-* supplies of the LO, its reference and the PLL input models
+* supplies of the LO, its reference and the loads
 vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
 iref    vrefsup  iref 100u
 rref    vrefsup  iref 10meg
 vpll    vccpll   0 {vdd}
 vpllq   vccpllq  0 {vdd}
+vlo     vcclo    0 {vdd}
 
-* controls through 1 kOhm
+* controls through 1 kOhm, vtune through the PLL loop filter
 venable en_src   0 {enable}
 renable en_src   enable 1k
 vband   band_src 0 {band_volts}
 rband   band_src band 1k
 vtune   tune_src 0 dc {vtune} ac 1
-rtune   tune_src vt 1k{tune_noise}
+xfilter tune_src vt 0 loop_filter noisy={tune_noisy}
 
 xlo    vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24
 xpll   vccpll  0 div_p  div_n  pll_input
 xpll_q vccpllq 0 divq_p divq_n pll_input
+xload  vcclo   0 vco_p  vco_n  lo_input
 """
 
 
@@ -71,11 +75,11 @@ class Conditions:
             raise BenchError(f"signoff environment incomplete: {error}") from error
 
     def head(self, title, enable=None, band=None, vtune=None, quiet_tune=False):
-        """Deck head; quiet_tune makes the tuning source resistor noiseless."""
+        """Deck head; quiet_tune makes the loop filter's resistors noiseless."""
         band = self.band if band is None else band
         return HEAD.format(title=title, header=self.header, netlist=self.netlist, root=ROOT, vdd=self.vdd,
                            enable=enable or self.vdd, band_volts=band * self.vdd,
-                           vtune=self.vtune if vtune is None else vtune, tune_noise=" noisy=0" if quiet_tune else "")
+                           vtune=self.vtune if vtune is None else vtune, tune_noisy=0 if quiet_tune else 1)
 
     def devices(self, models):
         """Instances of these models inside the LO, with ngspice node names."""

@@ -249,27 +249,6 @@ def quadrature_error_deg(phase):
 
 
 # ==============================================================================
-# Tuning figures
-# ==============================================================================
-
-def tuning_figures(points):
-    """Coverage and overlap from {(band, vtune): hertz}.
-
-    Band 0 is the lower range. Both ends of each range must be present.
-    """
-    bands = {0: [], 1: []}
-    for (band, _), hertz in points.items():
-        if band not in bands or not np.isfinite(hertz) or hertz <= 0:
-            raise MeasureError(f"bad tuning point band {band}: {hertz}")
-        bands[band].append(hertz)
-    if any(len(found) < 2 for found in bands.values()):
-        raise MeasureError("each band needs both ends of its range")
-    everything = bands[0] + bands[1]
-    return {"f_low": min(everything), "f_high": max(everything),
-            "overlap": max(bands[0]) - min(bands[1])}
-
-
-# ==============================================================================
 # Band change
 # ==============================================================================
 

@@ -153,13 +153,26 @@ def overlap(ends):
     return float(min(high for _, high in ends.values()) - max(low for low, _ in ends.values()))
 
 
+def coverage(ends):
+    """Lowest and highest frequency of both ranges and their overlap.
+
+    The band pin selects the lower range at 0, so band 0 must lie below
+    band 1 at both of its ends. Otherwise the bands are swapped, and their
+    union says nothing about the band that the pin selects.
+    """
+    shared = overlap(ends)
+    (low_0, high_0), (low_1, high_1) = ends[0], ends[1]
+    if not (low_0 < low_1 and high_0 < high_1):
+        raise TuningError(f"band 0 ({low_0 / 1e9:.4f} to {high_0 / 1e9:.4f} GHz) is not the lower range "
+                          f"(band 1 {low_1 / 1e9:.4f} to {high_1 / 1e9:.4f} GHz)")
+    return {"f_low": low_0, "f_high": high_1, "overlap": shared}
+
+
 def figures(points):
     """Coverage, overlap and per-band range, slope and monotonicity."""
     curves = _curves(points)
     ends = {band: (float(hertz.min()), float(hertz.max())) for band, (_, hertz) in curves.items()}
-    result = {"f_low": min(low for low, _ in ends.values()),
-              "f_high": max(high for _, high in ends.values()),
-              "overlap": overlap(ends)}
+    result = coverage(ends)
     for band, (vtune, hertz) in curves.items():
         slope = kvco(vtune, hertz)
         result[f"f_min_b{band}"], result[f"f_max_b{band}"] = ends[band]

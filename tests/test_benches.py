@@ -147,19 +147,27 @@ def run_tune(folder):
     return done, dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_tune_post_range_figures(tmp_path, swap):
+def test_tune_post_range_figures(tmp_path):
     points = {(0, "0.5"): 22.4e9, (0, "2.0"): 24.3e9, (1, "0.5"): 23.5e9, (1, "2.0"): 25.7e9}
-    if swap:
-        points = {(1 - band, tune): hertz for (band, tune), hertz in points.items()}
     for (band, tune), hertz in points.items():
         write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", hertz)
     done, figures = run_tune(tmp_path)
     assert done.returncode == 0, done.stderr
     assert float(figures["f_low_ghz"]) == pytest.approx(22.4, abs=0.01)
     assert float(figures["f_high_ghz"]) == pytest.approx(25.7, abs=0.01)
-    expected = 800 if not swap else (25.7e9 - 22.4e9) / 1e6
-    assert float(figures["overlap_mhz"]) == pytest.approx(expected, abs=15)
+    assert float(figures["overlap_mhz"]) == pytest.approx(800, abs=15)
+
+
+# Band 0 at 24.40 to 25.80 GHz and band 1 at 22.40 to 24.30 GHz leave a hole
+# of 100 MHz inside the specified band, which the union of the ends hides
+def test_tune_post_refuses_inverted_bands(tmp_path):
+    points = {(0, "0.5"): 24.4e9, (0, "2.0"): 25.8e9, (1, "0.5"): 22.4e9, (1, "2.0"): 24.3e9}
+    for (band, tune), hertz in points.items():
+        write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", hertz)
+    done, figures = run_tune(tmp_path)
+    assert done.returncode != 0
+    assert "not the lower range" in done.stderr
+    assert "overlap_mhz" not in figures
 
 
 @pytest.mark.parametrize("worst", [(0, "0.5"), (1, "2.0")])

@@ -97,23 +97,6 @@ def test_smallest_swing_in_either_order(order):
     assert swing == pytest.approx(2 * min(order), rel=0.02)
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_tuning_figures_in_either_order(swap):
-    points = {(0, 0.5): 22.8e9, (0, 2.0): 24.4e9, (1, 0.5): 24.1e9, (1, 2.0): 25.5e9}
-    items = list(points.items())
-    if swap:
-        items.reverse()
-    figures = measure.tuning_figures(dict(items))
-    assert figures["f_low"] == 22.8e9
-    assert figures["f_high"] == 25.5e9
-    assert figures["overlap"] == pytest.approx(0.3e9)
-
-
-def test_tuning_figures_need_both_ends():
-    with pytest.raises(MeasureError):
-        measure.tuning_figures({(0, 0.5): 22.8e9, (1, 0.5): 24.1e9, (1, 2.0): 25.5e9})
-
-
 # ==============================================================================
 # Settling
 # ==============================================================================

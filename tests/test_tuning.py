@@ -127,7 +127,8 @@ def test_figures_keys():
 def test_dip_is_not_monotonic():
     hertz = tank_hertz(VTUNE)
     hertz[6] = hertz[3]
-    figures = tuning.figures(band_points(0, hertz) | band_points(1, tank_hertz(VTUNE, -1)))
+    # band 1 falls with vtune, 1.4 GHz above band 0
+    figures = tuning.figures(band_points(0, hertz) | band_points(1, tank_hertz(VTUNE, -1) + 1.4e9))
     assert not figures["monotonic_b0"]
     assert figures["monotonic_b1"]
     assert figures["kvco_min_b0"] < 0 < figures["kvco_max_b0"]
@@ -156,16 +157,48 @@ def test_stuck_end_is_not_monotonic():
 def test_overlap_in_either_order(first, second, shared, swap, falling):
     low_band, high_band = (1, 0) if swap else (0, 1)
     points = span(low_band, *first, falling=falling) | span(high_band, *second)
-    figures = tuning.figures(points)
-    assert figures["overlap"] == pytest.approx(shared, rel=1e-9)
-    assert figures["f_low"] == pytest.approx(min(first[0], second[0]), rel=1e-12)
-    assert figures["f_high"] == pytest.approx(max(first[1], second[1]), rel=1e-12)
-    assert figures[f"f_min_b{low_band}"] == pytest.approx(first[0], rel=1e-12)
-    assert figures[f"f_max_b{high_band}"] == pytest.approx(second[1], rel=1e-12)
     ends = tuning.range_ends(points)
     assert ends[low_band] == pytest.approx(first, rel=1e-12)
     assert ends[high_band] == pytest.approx(second, rel=1e-12)
     assert tuning.overlap(ends) == pytest.approx(shared, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second, shared", [
+    ((22.8e9, 24.4e9), (24.1e9, 25.5e9), 0.3e9),
+    ((22.8e9, 23.9e9), (24.1e9, 25.5e9), -0.2e9),
+    ((23.0e9, 23.5e9), (23.2e9, 25.0e9), 0.3e9),
+])
+@pytest.mark.parametrize("falling", [False, True])
+def test_coverage_with_band_0_lower(first, second, shared, falling):
+    points = span(0, *first, falling=falling) | span(1, *second)
+    figures = tuning.figures(points)
+    assert figures["overlap"] == pytest.approx(shared, rel=1e-9)
+    assert figures["f_low"] == pytest.approx(first[0], rel=1e-12)
+    assert figures["f_high"] == pytest.approx(second[1], rel=1e-12)
+    assert figures["f_min_b0"] == pytest.approx(first[0], rel=1e-12)
+    assert figures["f_max_b1"] == pytest.approx(second[1], rel=1e-12)
+    assert tuning.coverage({0: first, 1: second}) == pytest.approx(
+        {"f_low": first[0], "f_high": second[1], "overlap": shared}, rel=1e-9)
+
+
+# Inverted bands with a 100 MHz hole inside 23.90 to 24.35 GHz: the union of
+# the four ends spans 22.40 to 25.80 GHz and the top of band 0 lies above the
+# bottom of band 1, so only the band order shows the hole.
+@pytest.mark.parametrize("ends", [
+    {0: (24.40e9, 25.80e9), 1: (22.40e9, 24.30e9)},
+    {0: (22.0e9, 25.5e9), 1: (23.0e9, 24.0e9)},
+    {0: (23.0e9, 24.5e9), 1: (23.0e9, 25.5e9)},
+])
+def test_coverage_refuses_band_0_above(ends):
+    with pytest.raises(TuningError, match="not the lower range"):
+        tuning.coverage(ends)
+    points = span(0, *ends[0]) | span(1, *ends[1])
+    with pytest.raises(TuningError, match="not the lower range"):
+        tuning.figures(points)
+
+
+def test_inverted_bands_show_their_hole():
+    assert tuning.overlap({0: (24.40e9, 25.80e9), 1: (22.40e9, 24.30e9)}) == pytest.approx(-0.1e9)
 
 
 def test_overlap_needs_both_bands():
