@@ -9,6 +9,7 @@ NETLIST := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 LAYOUTS := lo24_div1 lo24_div2 lo24_driver lo24_buffer
 STAGES  := lo24_div1 lo24_div2
+DRAWN   := $(filter-out $(STAGES),$(LAYOUTS))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
@@ -44,8 +45,11 @@ build/cells/%.spice: build/xschem/%.spice
 # stale .mag there would be loaded without its generated subcells. The KLayout
 # step adds the EXTBlock that Magic leaves off the rppd bodies. The LVS netlist
 # of a divider stage is the stage with its latch, that of the driver and the
-# buffer their xschem cell in build/cells/.
-layout: $(LAYOUTS:%=build/layout/%.gds) $(STAGES:%=build/layout/%.spice) build/cells/lo24_driver.spice build/cells/lo24_buffer.spice
+# buffer their xschem cell in build/cells/. Each drawn cell is then extracted
+# by signoff with its own configuration, and the whole-LO benches simulate
+# that extraction with the parallel MOS fingers merged, from build/merged/.
+layout: $(LAYOUTS:%=build/layout/%.gds) $(STAGES:%=build/layout/%.spice) build/cells/lo24_driver.spice \
+        build/cells/lo24_buffer.spice $(LAYOUTS:%=build/merged/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/lo24_latch.tcl layout/add_extblock.py
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
@@ -60,9 +64,27 @@ build/layout/lo24_div%.spice: spice/lo24_div%.spice build/cells/lo24_latch%.spic
 	   sed -n '/^\.subckt/,/^\.ends/p' spice/lo24_div$*.spice; \
 	   cat build/cells/lo24_latch$*.spice; } >$@
 
-# Pictures for the notes, written by layout/layout_png.py
-layout-png: layout
-	@for cell in $(LAYOUTS); do \
+# signoff extract writes build/extracted/CELL.spice, from the cell's own
+# configuration. A failed merge leaves no netlist behind.
+$(STAGES:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds build/layout/%.spice signoff/%.toml
+	@rm -f $@ && signoff extract signoff/$*.toml $* >build/layout/$*/extract.log 2>&1 \
+	    || { tail -20 build/layout/$*/extract.log; echo "signoff extract failed on $*"; exit 1; }
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+$(DRAWN:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds build/cells/%.spice signoff/%.toml
+	@rm -f $@ && signoff extract signoff/$*.toml $* >build/layout/$*/extract.log 2>&1 \
+	    || { tail -20 build/layout/$*/extract.log; echo "signoff extract failed on $*"; exit 1; }
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice lo24/extraction.py
+	@$(PYTHON) -m lo24.extraction $< $@ >/dev/null
+
+# Pictures for the notes, written by layout/layout_png.py, of every drawn cell
+# or of those given (make layout-png PICTURES=lo24_driver)
+PICTURES ?= $(LAYOUTS)
+
+layout-png: $(PICTURES:%=build/layout/%.gds)
+	@for cell in $(PICTURES); do \
 	    KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
 	        -r layout/layout_png.py -rd gds=build/layout/$$cell.gds \
 	        -rd png=doc/$${cell}_layout.png || exit 1; \

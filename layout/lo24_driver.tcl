@@ -14,7 +14,7 @@ source [file join [file dirname [info script]] lo24_latch.tcl]
 
 namespace eval driver {
     variable x_pair  {3.3 9.9}
-    variable x_tail  {-16.5 -9.9 -3.3 3.3 9.9 16.5}
+    variable x_tail  {-9.9 -3.3 3.3 9.9}
     variable x_load  6.6
     variable x_rb    15.2
     variable x_cap   25.0
@@ -27,6 +27,8 @@ namespace eval driver {
     variable y_top   17.5
     variable y_vb    2.0
     variable y_rb    -5.0
+    variable y_rbot  5.0
+    variable y_rtop  8.0
     variable x_en    -31.5
     variable x_join  30.8
     variable edge    31.0
@@ -85,11 +87,11 @@ proc driver::pair {} {
             [expr {$y_pair + 1.15}] 0.6
     }
 
-    # RL_P and RL_N (126 Ohm), top pad to the vcc band, bottom pad to the
+    # RL_P and RL_N (146 Ohm), top pad to the vcc band, bottom pad to the
     # collector line
     foreach side {-1 1} {
         set x [expr {$side * $x_load}]
-        set reach [lo24::rppd $x $y_load 2 0.7]
+        set reach [lo24::rppd $x $y_load 2 0.86]
         set pad 0.93
         lo24::rect m2 [expr {$x - $pad}] [expr {$y_load + $reach}] [expr {$x + $pad}] -0.8
         lo24::cuts via2 [expr {$x - $pad + 0.1}] [expr {$y_load - $reach}] [expr {$x + $pad - 0.1}]
@@ -117,7 +119,7 @@ proc driver::tail {} {
     variable y_gnd
     variable x_en
 
-    # QT, six kit cells of one emitter at 0.5 mA each
+    # QT, four kit cells of one emitter at 0.5 mA each
     foreach x $x_tail {
         lo24::npn $x $y_tail
         lo24::rect m2 [expr {$x - 0.45}] [expr {$y_tail + 1.0}] [expr {$x + 0.45}] [expr {$y_tail + 1.3}]
@@ -137,16 +139,16 @@ proc driver::tail {} {
         lo24::cuts via2 [expr {$x - 0.4}] $y_pair [expr {$x + 0.4}]
     }
 
-    # RT (655 Ohm / 6), fed from the QT emitter line
-    set reach [lo24::rppd 0 $y_rt 12 4.8]
-    set pad 5.93
-    lo24::rect m2 -4.0 [expr {$y_rt + $reach}] 4.0 $y_tail
+    # RT (655 Ohm / 4), fed from the QT emitter line
+    set reach [lo24::rppd 0 $y_rt 8 4.8]
+    set pad 3.93
+    lo24::rect m2 -2.8 [expr {$y_rt + $reach}] 2.8 $y_tail
     lo24::cuts via2 [expr {0.1 - $pad}] [expr {$y_rt - $reach}] [expr {$pad - 0.1}]
     lo24::hwire m3 [expr {0.2 - $pad}] [expr {$pad - 0.2}] [expr {$y_rt - $reach}] 0.4
 
     # MT, one 8-finger switch of 40 um per QT emitter
     set pitch 7.4
-    set count 6
+    set count 4
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {($i - ($count - 1) / 2.0) * $pitch}]
         set bars [lo24::switch $x $y_sw 8 5]
@@ -155,7 +157,7 @@ proc driver::tail {} {
     set outer [expr {($count - 1) / 2.0 * $pitch + 3.32 + 0.15}]
 
     # drain bar up to RT, source plate down to the ground rail. The tail
-    # current of 3 mA spreads over the full width of both.
+    # current of 2 mA spreads over the full width of both.
     lo24::rect m3 [expr {-$outer}] [expr {$ydrain - 0.2}] $outer [expr {$ydrain + 0.4}]
     lo24::rect m3 [expr {0.2 - $pad}] [expr {$ydrain - 0.2}] [expr {$pad - 0.2}] [expr {$y_rt - $reach}]
     lo24::rect m3 [expr {-$outer}] $y_gnd $outer [expr {$ysrc + 0.2}]
@@ -171,6 +173,7 @@ proc driver::tail {} {
     set y_tie -21.5
     lassign [small_switch $x_tie $y_tie 1 {-1 1}] ycut ygate
     set x_vbn [expr {$x_tie - 0.415}]
+    lo24::hwire m1 $x_vbn [lindex $x_tail 0] [expr {$y_tail - 1.14}] 0.24
     lo24::via $x_vbn [expr {$y_tail - 1.14}] 1 3
     lo24::vwire m3 $x_vbn [expr {$y_tail - 1.14}] $ycut
     lo24::vwire m3 [expr {$x_tie + 0.415}] $ycut $ydrain
@@ -214,66 +217,60 @@ proc driver::inputs {} {
 # ==============================================================================
 # Base divider, its capacitor and switch
 # ==============================================================================
-# RBOT is drawn as eight 10 um pieces and RTOP as two of 7.5 um in series, so
-# the divider fits in 11 um above the band. The chain runs sb, RBOT, vb, RTOP,
-# vcc from left to right, every piece with its lower pad at y = 4.
+# RBOT and RTOP are one rppd body each, turned to run along x on the driver
+# axis, RBOT from sb at its left end to vb and RTOP from vcc at its left end
+# to vb. A body split into pieces simulates as one model instance and one
+# floating poly node per piece.
+
+proc driver::turned_rppd {x y width length} {
+    set cell [magic::gencell_makecell sg13g2::rppd w $width l $length bar 0 guard 0]
+    lo24::gbox $x $y $x $y
+    getcell $cell 90 child 0 0
+    return [expr {$length / 2.0 + 0.24}]
+}
 
 proc driver::divider {} {
     variable y_vb
     variable y_top
+    variable y_rbot
+    variable y_rtop
+    variable x_rb
 
-    set y_low 4.0
-    set pitch 2.0
-    set lengths {10 10 10 10 10 10 10 10 7.5 7.5}
-    set tops {}
-    for {set k 0} {$k < 10} {incr k} {
-        set length [lindex $lengths $k]
-        set x [expr {-9.0 + $k * $pitch}]
-        set reach [lo24::rppd $x [expr {$y_low + 0.24 + $length / 2.0}] 1 $length]
-        lappend tops [expr {$y_low + 2.0 * $reach}]
-    }
+    # RBOT, its vb end down to the vb line
+    set reach [turned_rppd 0 $y_rbot 0.5 40.1]
+    set x_sb [expr {-$reach}]
+    lo24::via $reach $y_rbot 2 3
+    lo24::vwire m3 $reach $y_rbot $y_vb
+    lo24::hwire m3 $x_rb $reach $y_vb 0.4
 
-    # jumpers, alternately at the top and bottom pads
-    for {set k 0} {$k < 9} {incr k} {
-        set xa [expr {-9.0 + $k * $pitch}]
-        set xb [expr {$xa + $pitch}]
-        if {$k % 2 == 0} {
-            lo24::hwire m2 $xa $xb [lindex $tops $k] 0.37
-        } elseif {$k != 7} {
-            lo24::hwire m2 $xa $xb $y_low 0.37
-        }
-    }
-
-    # vb between the pieces 7 and 8, down to the vb line
-    lo24::hwire m2 5.0 7.0 $y_low 0.37
-    lo24::via 6.0 $y_low 2 3
-    lo24::vwire m3 6.0 $y_low $y_vb
-    lo24::hwire m3 6.0 11.5 $y_vb 0.4
-
-    # vcc at the right end
-    lo24::vwire m2 9.0 $y_low 0.8 0.5
+    # RTOP, vcc end down to the band on Metal2, vb end on Metal3
+    set reach [turned_rppd 0 $y_rtop 0.5 7.4]
+    lo24::vwire m2 [expr {-$reach}] $y_rtop 0.8 0.5
+    lo24::via $reach $y_rtop 2 3
+    lo24::vwire m3 $reach $y_rtop $y_vb
 
     # CB (150 fF) on vb, bottom plate to the top ground rail
     set xc 18.7
-    set yc 9.5
+    set yc 11.5
     lo24::cmim $xc $yc 10
     lo24::top_plate $xc $yc 10 11.5 1 3
     lo24::vwire m3 11.5 $yc $y_vb
     lo24::vwire m5 $xc $yc $y_top 0.8
     lo24::via $xc $y_top 3 5
 
-    # MB opens the divider in power-down. Its source rises on Metal2 to the
-    # top ground rail, its drain crosses over on Metal3 to the sb pad.
-    set x_mb -12.0
-    set y_mb 5.0
-    lassign [small_switch $x_mb $y_mb 2 {-1}] ycut ygate
-    lo24::vwire m2 [expr {$x_mb + 0.415}] [expr {$y_mb + 0.5}] $y_top 0.3
-    lo24::vwire m3 [expr {$x_mb - 0.415}] $ycut 7.2
-    lo24::hwire m3 [expr {$x_mb - 0.415}] -9.0 7.2
-    lo24::vwire m3 -9.0 7.2 $y_low
-    lo24::cut via2 -9.0 $y_low
+    # MB opens the divider in power-down, left of the sb end of RBOT. Its
+    # source rises on Metal2 to the top ground rail, its drain crosses over on
+    # Metal3 to the sb end.
+    set x_mb -23.5
+    lassign [small_switch $x_mb $y_rbot 2 {-1}] ycut ygate
+    set x_drain [expr {$x_mb - 0.415}]
+    lo24::vwire m2 [expr {$x_mb + 0.415}] [expr {$y_rbot + 0.5}] $y_top 0.3
+    lo24::vwire m3 $x_drain $ycut 7.2
+    lo24::hwire m3 $x_drain $x_sb 7.2
+    lo24::vwire m3 $x_sb 7.2 $y_rbot
+    lo24::via $x_sb $y_rbot 2 3
     lo24::via $x_mb [expr {$ygate - 0.1}] 2 4
-    return [expr {$ygate - 0.1}]
+    return [list $x_mb [expr {$ygate - 0.1}]]
 }
 
 # ==============================================================================
@@ -292,7 +289,7 @@ proc driver::draw {} {
     pair
     tail
     inputs
-    set y_mb_gate [divider]
+    lassign [divider] x_mb y_mb_gate
 
     # ----- supply band, ground rails, enable
     lo24::rect m2 -14.0 -0.8 14.0 0.8
@@ -302,7 +299,7 @@ proc driver::draw {} {
     lo24::vwire m3 $x_join $y_gnd $y_top 0.6
     lo24::label_net gnd m3 [expr {$x_join - 0.3}] -20.0 [expr {$x_join + 0.3}] -19.0 1
     lo24::vwire m4 $x_en [expr {$y_sw - 2.79}] $y_mb_gate
-    lo24::hwire m4 $x_en -12.0 $y_mb_gate
+    lo24::hwire m4 $x_en $x_mb $y_mb_gate
     lo24::label_net en m4 [expr {$x_en - 0.15}] -10.0 [expr {$x_en + 0.15}] -9.0 1
 
     # ----- outputs and inner nets
@@ -314,7 +311,7 @@ proc driver::draw {} {
     lo24::label_net vb m3 -1.0 [expr {$y_vb - 0.15}] 0.0 [expr {$y_vb + 0.15}]
     lo24::label_net b_p m1 12.0 -9.06 13.0 -8.82
     lo24::label_net b_n m1 -13.0 -9.06 -12.0 -8.82
-    lo24::label_net sb m3 -9.15 5.5 -8.85 6.5
+    lo24::label_net sb m3 -22.0 7.05 -21.0 7.35
 
     lo24::flush_vias
 }

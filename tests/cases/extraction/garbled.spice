@@ -1,0 +1,5 @@
+* lo24_switch, extracted by Magic
+.subckt lo24_switch vcc gnd en
+X0 gnd en st gnd sg13_hv_nmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=0.45u pre_layout=0
+%%%% 0x3f 0x1b ????
+.ends lo24_switch

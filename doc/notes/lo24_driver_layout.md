@@ -5,11 +5,14 @@
 The CML driver lo24_driver is drawn by Magic from layout/lo24_driver.tcl,
 which sources the drawing procedures of the divider stages in
 layout/lo24_latch.tcl. The HBTs are the kit's npn13G2 cell of one emitter,
-so Q_P and Q_N are two cells each and QT is six. The resistors are rppd, the
+so Q_P and Q_N are two cells each and QT is four. The resistors are rppd, the
 capacitors cap_cmim and the switches sg13_hv_nmos. The device sizes are those
 of xschem/lo24_driver.sch. `make layout` writes build/layout/lo24_driver.gds,
-and `make layout-png` draws doc/lo24_driver_layout.png. The LVS netlist is
-build/cells/lo24_driver.spice from `make netlist`.
+signoff's extraction of it (build/extracted/lo24_driver.spice) and the merged
+netlist that the whole-LO benches simulate (build/merged/lo24_driver.spice,
+see extraction_merge.md). `make layout-png PICTURES=lo24_driver` draws
+doc/lo24_driver_layout.png. The LVS netlist is build/cells/lo24_driver.spice
+from `make netlist`.
 
 A vcc band on Metal2 runs across the middle of the cell. The differential
 part lies below it and is mirrored about the driver axis (x = 0), with the
@@ -21,18 +24,18 @@ band outward.
 
 | Row | Left of the axis | On the axis | Right of the axis |
 |---|---|---|---|
-| above the band | MB (x = -12.0), RBOT as eight pieces of 10 um | RTOP as two pieces of 7.5 um | CB (x = 18.7) |
+| above the band | MB (x = -23.5) | RBOT (y = 5.0), RTOP (y = 8.0), both along x | CB (x = 18.7) |
 | loads (y = -2.5) | RL_P (x = -6.6) | | RL_N (x = 6.6) |
 | pair (y = -7.8) | Q_N (x = -9.9, -3.3), RB_N (x = -15.2), CC_N (x = -25.0) | | Q_P (x = 3.3, 9.9), RB_P (x = 15.2), CC_P (x = 25.0) |
-| tail mirror (y = -14.8) | QT (x = -16.5, -9.9, -3.3) | | QT (x = 3.3, 9.9, 16.5) |
+| tail mirror (y = -14.8) | QT (x = -9.9, -3.3) | | QT (x = 3.3, 9.9) |
 | degeneration (y = -21.6) | MTIE (x = -12.8) | RT | |
-| tail switches (y = -28.6) | MT (x = -18.5, -11.1, -3.7) | | MT (x = 3.7, 11.1, 18.5) |
+| tail switches (y = -28.6) | MT (x = -11.1, -3.7) | | MT (x = 3.7, 11.1) |
 
-The base divider is folded into ten pieces in series, with RBOT from sb to
-vb and RTOP from vb to vcc, so that it is no taller than the cap above the
-band. LVS merges the pieces back into the 80 um and 15 um of the schematic.
-MT is drawn as six switches of eight 5 um fingers, one under each QT cell, on
-a common drain bar up to RT and a source plate down to the ground rail.
+RBOT and RTOP are one rppd body each, 0.5 um wide, turned to run along x
+and centred on the driver axis: RBOT (40.1 um) from sb at its left end to vb,
+and RTOP (7.4 um) from vcc to vb above it. MT is drawn as four switches of
+eight 5 um fingers, one under each QT cell, on a common drain bar up to RT and
+a source plate down to the ground rail.
 
 The metal layers are used as listed below.
 
@@ -58,13 +61,20 @@ ground and to other nets.
 
 | Net | p side (fF) | n side (fF) |
 |---|---|---|
-| in_p, in_n | 2.47 | 2.39 |
-| b_p, b_n | 4.19 | 4.18 |
-| out_p, out_n | 2.71 | 2.71 |
+| in_p, in_n | 2.46 | 2.38 |
+| b_p, b_n | 4.18 | 4.17 |
+| out_p, out_n | 2.68 | 2.68 |
 
-The other nets carry 11.88 fF (tail), 10.92 fF (et), 49.35 fF (st), 7.39 fF
-(vb) and 5.19 fF (vbn). The coupling between the two outputs is 0.008 fF,
-and each base couples 0.065 fF to the collector of its own device.
+The other nets carry 9.63 fF (tail), 7.28 fF (et), 33.37 fF (st), 7.98 fF
+(vb), 3.80 fF (vbn) and 1.25 fF (sb). The coupling between the two outputs
+is 0.008 fF, and each base couples 0.065 fF to the collector of its own
+device.
+
+Magic extracts the poly under each rppd body as a node of its own, which
+connects to nothing but its capacitors, so signoff's extraction carries one
+floating node (an Rfloat line) for each body. The driver has seven bodies and
+seven such nodes, and no floating metal. The divider drawn as ten pieces had
+fifteen.
 
 ## 3 Area
 
@@ -89,14 +99,14 @@ on Metal3, en and enb on Metal4, and in_p and in_n on Metal5.
 
 The driver was signed off on 2026-12-20, after building the GDS with
 `make build/layout/lo24_driver.gds`, with
-`signoff run signoff/lo24_driver.toml --out build/run/driver/lo24_driver -j 2`,
-which ended SIGNOFF PASS. The checks gave the results below.
+`signoff run signoff/lo24_driver.toml --out /tmp/extract/drv -j 2`, which
+ended SIGNOFF PASS. The checks gave the results below.
 
 | Check | Result |
 |---|---|
 | drc (KLayout deck) | 0 errors |
-| lvs | 16 devices and 9 ports match, after the divider pieces and the MT fingers are merged |
-| pex | 163.2 fF of wiring |
+| lvs | 16 devices and 9 ports match, after the MT fingers are merged |
+| pex | 116.8 fF of wiring |
 
 The bench benches/lo24_driver_stage.spice drives the extracted driver with a
 6 GHz sine of 0.4 V pp differential through 60 Ohm per side, at vcc - 1.1 V,
@@ -110,16 +120,16 @@ peak-to-peak differential cycle at div_p and div_n after 0.5 ns.
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | driver_ratio | 0.9999 | 0.9999 | 1.0000 | 0.99 to 1.01 |
-| driver_swing (mV) | 679.3 | 724.9 | 625.8 | at least 300 |
-| driver supply current (mA) | 3.123 | 3.049 | 3.203 | |
-| tail (V) | 1.249 | 0.980 | 1.530 | |
-| vb (V) | 2.099 | 1.883 | 2.318 | |
-| vbn (V) | 1.198 | 1.270 | 1.114 | |
+| driver_swing (mV) | 539.7 | 578.0 | 496.7 | at least 300 |
+| driver_current (mA) | 2.123 | 2.068 | 2.181 | at most 2.2 |
+| tail (V) | 1.279 | 1.014 | 1.557 | |
+| vb (V) | 2.105 | 1.890 | 2.321 | |
+| vbn (V) | 1.199 | 1.271 | 1.115 | |
 
 The same bench on the schematic netlist (`signoff sim
 signoff/lo24_driver.toml driver --corner CORNER --schematic`, 2026-12-20)
-gave 684.9, 730.4 and 632.0 mV of swing at tt, slow_cold and fast_hot, so
-the drawn wiring costs about 6 mV.
+gave 541.9, 579.7 and 499.8 mV of swing at tt, slow_cold and fast_hot, so
+the drawn wiring costs about 2 to 3 mV.
 
 The density and antenna rules are not run on this cell, and current density
 is not checked. The tail lines are 1 um wide with two cuts at each via, and
