@@ -31,11 +31,11 @@ xfilter tune_src vt 0 loop_filter
 xctrl   vcc 0 enable band en enb bank                  lo24_ctrl
 xbias   vcc 0 en enb iref vbn vg vrep1 vrep2 vbt           lo24_bias
 xvco    vcc 0 en enb vbt vg vt bank tank_p tank_n      lo24_vco
-xbuffer vcc 0 en enb vbn tank_p tank_n vco_p vco_n     lo24_buffer
-xdiv1   vcc 0 en enb vrep1 vco_p vco_n half_p half_n   lo24_div1
+xbuffer vcc 0 en enb vbn tank_p tank_n vco_p vco_n clk_p clk_n lo24_buffer
+xdiv1   vcc 0 en enb vrep1 clk_p clk_n half_p half_n   lo24_div1
 
 * There is no div2 here, so its wire pins go to ground.
-xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 0 0 vbn vrep1 vrep2 lo24_wires
+xwires  0 tank_p tank_n vco_p vco_n clk_p clk_n half_p half_n 0 0 0 0 vbn vrep1 vrep2 lo24_wires
 xload   vcclo 0 vco_p vco_n lo_input
 
 * Settled start, as in the tune bench

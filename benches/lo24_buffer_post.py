@@ -36,14 +36,19 @@ def main():
         keep = time >= start
         source = waves.diff("v(src_p)", "v(src_n)")
         vco = waves.diff("v(vco_p)", "v(vco_n)")
+        clock = waves.diff("v(clk_p)", "v(clk_n)")
         half = waves.diff("v(half_p)", "v(half_n)")
 
-        # ie flows into the emitter, so the follower's own current is -ie
-        followers = [-waves[f"@q.xdut.xqf_{side}.qnpn13g2[ie]"][keep] for side in "pn"]
-        follower_min = min(float(current.min()) for current in followers)
-        follower_mean = min(time_average(time[keep], current) for current in followers)
+        # ie flows into the emitter, so the follower's own current is -ie. The
+        # pin pair is xqf and the div1 pair xqfd.
+        pins = [-waves[f"@q.xdut.xqf_{side}.qnpn13g2[ie]"][keep] for side in "pn"]
+        clocks = [-waves[f"@q.xdut.xqfd_{side}.qnpn13g2[ie]"][keep] for side in "pn"]
+        pin_min = min(float(current.min()) for current in pins)
+        clock_min = min(float(current.min()) for current in clocks)
+        follower_mean = min(time_average(time[keep], current) for current in pins + clocks)
 
         swing = swing_pp(time, vco, start=start)
+        clock_swing = swing_pp(time, clock, start=start)
         level = time_average(time, (waves["v(vco_p)"] + waves["v(vco_n)"]) / 2, start=start)
         try:
             ratio, _, every_cycle = source_division(time, source, half, MODULUS, start=start)
@@ -57,7 +62,10 @@ def main():
 
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"vco_level_v = {level:.4f}")
-    print(f"imin_ma = {follower_min * 1e3:.4f}")
+    print(f"clk_swing_mv = {clock_swing * 1e3:.1f}")
+    print(f"imin_ma = {min(pin_min, clock_min) * 1e3:.4f}")
+    print(f"pin_imin_ma = {pin_min * 1e3:.4f}")
+    print(f"div1_imin_ma = {clock_min * 1e3:.4f}")
     print(f"imean_ma = {follower_mean * 1e3:.3f}")
     print(f"div1_ratio = {ratio:.4f}" if math.isfinite(ratio) else "div1_ratio = nan")
     print(f"every_cycle = {int(every_cycle)}")

@@ -1,10 +1,14 @@
 * ------------------------------------------------------------------------------
 * mc_divider.spice  Divider chain at 24.6 GHz, one mismatch sample
 * ------------------------------------------------------------------------------
-* Buffer output at slow_cold, -20 C: 39 Ohm magnitude at 24 GHz (AC run of
-* lo24_buffer with 280 Ohm per side of tank behind it), and 1.0 V pp open-circuit
-* differential, the smallest vco swing that the tune bench reports
-.param drive_ohm = 39
+* Output of the buffer's div1 pair at slow_cold, -20 C: 322 Ohm magnitude at
+* 24 GHz, of which the follower gives 46 Ohm and RS the rest (AC run of the
+* lo24_buffer schematic with 280 Ohm per side of tank behind it, 2026-12-20).
+* The open-circuit drive is the follower's emitter swing, which is the
+* tank's: 1.0 V pp differential at the bench's iref of 100 uA. The smallest
+* vco swing of the tune runs at slow_cold, -20 C reads 1.18 V pp with iref
+* 110 uA and 0.953 V pp with iref 90 uA (schematic, 2026-12-20).
+.param drive_ohm = 322
 .param drive_vpp = 1.0
 
 .include ../spice/lo24_div1.spice
@@ -31,13 +35,13 @@ renb    enb_src  enb   1k
 * Drive
 * ==============================================================================
 * A sine through the buffer's output impedance, at the buffer's output level.
-* The 20 fF per side is the vco_p and vco_n wire that the buffer also drives.
+* The 8 fF per side is the clk_p and clk_n wire of lo24_wires.
 vin_p   src_p  0  dc {v_in}  sin({v_in}  {drive_vpp / 4}  {f_in}  0  0    0)
 vin_n   src_n  0  dc {v_in}  sin({v_in}  {drive_vpp / 4}  {f_in}  0  0  180)
 rin_p   src_p  in_p  {drive_ohm}
 rin_n   src_n  in_n  {drive_ohm}
-cwire_p in_p   0  20f
-cwire_n in_n   0  20f
+cwire_p in_p   0  8f
+cwire_n in_n   0  8f
 
 * ==============================================================================
 * Divider chain and load
@@ -68,6 +72,7 @@ cwire_qout_n  qout_n  0  8f
 * ngspice -b runs the control block before any .tran card and then the card
 * as well, so the one analysis is started from the control block
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5p 5n 0 1p

@@ -53,8 +53,9 @@ def range_end(path):
     gates = [waves[f"v(xvco.gate_{side})"][keep] for side in "pn"]
     oxide = max(max(np.abs(gate - vsd).max(), np.abs(gate).max()) for gate in gates)
 
-    # ie flows into the emitter, so the follower's own current is -ie.
-    followers = [-waves[f"@q.xbuffer.xqf_{side}.qnpn13g2[ie]"][keep] for side in "pn"]
+    # ie flows into the emitter, so the follower's own current is -ie. The
+    # pin pair is xqf and the div1 pair xqfd.
+    followers = [-waves[f"@q.xbuffer.{name}_{side}.qnpn13g2[ie]"][keep] for name in ("xqf", "xqfd") for side in "pn"]
 
     # The tail's collector rides on the core emitters, its base on vbt. Each
     # core collector is its own tank side, its base the cross-coupled node.

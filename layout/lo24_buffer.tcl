@@ -8,33 +8,36 @@ source [file join [file dirname [info script]] lo24_latch.tcl]
 # Floorplan
 # ==============================================================================
 # The p half lies right of the axis x = 0 and the n half is its mirror image.
-# Each half is one column, from the vcc band at the top down to the ground
-# rail at y = 0: follower QF, RC, sink QS, RE, then MS in two rows. MZ sits
-# beside QS, between its emitter and the vbn line.
+# Each half holds two stacks, the pin pair in the inner column and the div1
+# pair in the outer one.
 
 namespace eval buffer {
-    variable column  15.0
-    variable y_row_b 4.2
-    variable y_row_a 11.2
-    variable y_re    15.8
-    variable y_enb   17.8
-    variable y_vbn   18.6
-    variable y_qs    20.75
-    variable y_rc    25.9
-    variable y_qf    30.6
-    variable y_vcc   34.3
-    variable y_top   36.0
-    variable x_edge  30.5
-    variable x_exit  25.3
-    variable x_tie   28.8
-    variable x_in    18.5
+    variable column      15.0
+    variable column_div1 35.0
+    variable y_row_b     4.2
+    variable y_row_a     11.2
+    variable y_re        15.8
+    variable y_enb       17.8
+    variable y_vbn       18.6
+    variable y_qs        20.75
+    variable y_rc        25.9
+    variable y_qf        30.6
+    variable y_vcc       34.3
+    variable y_top       36.0
+    variable x_edge      43.1
+    variable x_exit      18.85
+    variable x_tie       22.35
+    variable x_in        18.5
+    variable x_exit_div1 37.9
+    variable x_tie_div1  41.4
+    variable x_in_div1   31.0
 }
 
 # ==============================================================================
 # Multi-emitter HBTs
 # ==============================================================================
 # sg13g2_pr.gds holds npn13G2 with one emitter only, and Magic's own npn
-# generator gives GDS that the KLayout deck refuses. The Nx = 2 and Nx = 10
+# generator gives GDS that the KLayout deck refuses. The multi-emitter
 # devices are therefore made by the kit's KLayout PCell and read as they are.
 # Each cell has its first emitter at the origin and the next ones 1.85 um
 # apart in x. C is the Metal1 bar above the emitters, B the one below, and E
@@ -84,7 +87,7 @@ proc buffer::npn {count x y} {
 # ==============================================================================
 # Sink switch row
 # ==============================================================================
-# Like lo24::switch, but the 5 mA sink current needs more than one cut per
+# Like lo24::switch, but the 4.8 mA pin sink needs more than one cut per
 # strip. Drains are the even strips counted from the inner end (side 1 counts
 # from the left) and have a column of Via2 cuts under a wide Metal3 bar in the
 # upper half. Sources have the same in the lower half. The gate pads are
@@ -121,13 +124,15 @@ proc buffer::switch_row {side x y fingers width} {
 }
 
 # ==============================================================================
-# Half of the buffer
+# Stack of one follower and its sink
 # ==============================================================================
 # side is 1 for the p half and -1 for the n half. Every x below is given for
-# the p half and mirrored by side.
+# the p half and mirrored by side. A stack is one column centred on xc, from
+# the vcc band down to the ground rail: follower QF, RC (and RS beside it),
+# sink QS, RE, then MS in two rows. MZ stands at x_tie beside the outer end
+# of QS, and the base of QS leaves for the vbn line at x_exit.
 
-proc buffer::half {side} {
-    variable column
+proc buffer::stack {side xc x_exit x_tie x_in follower sink rc re fingers out emitter {rs {}}} {
     variable y_row_b
     variable y_row_a
     variable y_re
@@ -138,22 +143,21 @@ proc buffer::half {side} {
     variable y_qf
     variable y_vcc
     variable y_top
-    variable x_edge
-    variable x_exit
-    variable x_tie
-    variable x_in
-    set xc [expr {$side * $column}]
+    variable pitch
+    set xc [expr {$side * $xc}]
+    set reach_f [expr {($follower - 1) * $pitch / 2.0 + 0.675}]
+    set reach_s [expr {($sink - 1) * $pitch / 2.0 + 0.7}]
+    lassign $rc rc_w rc_l
+    lassign $re re_w re_l
+    set re_pad [expr {$re_l / 2.0 + 0.24}]
 
     # ----- devices
-    # QF has two emitters for the 6 mA peak. QS has ten, one per vbn unit of
-    # the bias mirror. MS is the schematic's 66 fingers of 5 um in two rows
-    # of 33, which LVS merges.
-    npn 2 $xc $y_qf
-    npn 10 $xc $y_qs
-    lo24::rppd $xc $y_rc 6 0.7
-    lo24::rppd $xc $y_re 6 1.21
-    switch_row $side $xc $y_row_a 33 5
-    switch_row $side $xc $y_row_b 33 5
+    npn $follower $xc $y_qf
+    npn $sink $xc $y_qs
+    lo24::rppd $xc $y_rc $rc_w $rc_l
+    lo24::rppd $xc $y_re $re_w $re_l
+    switch_row $side $xc $y_row_a $fingers 5
+    switch_row $side $xc $y_row_b $fingers 5
     lo24::hvnmos [expr {$side * $x_tie}] [expr {$y_qs - 0.15}] 1 1
 
     # ----- collector of QF to the vcc band
@@ -162,54 +166,72 @@ proc buffer::half {side} {
         lo24::cuts via1 [expr {$xc - 1.6}] [expr {$y_vcc + $dy}] [expr {$xc + 1.6}]
     }
 
-    # ----- out: emitter of QF to the top pad of RC
+    # ----- emitter of QF to the top pad of RC
     lo24::rect m2 [expr {$xc - 1.7}] [expr {$y_rc + 0.5}] [expr {$xc + 1.7}] [expr {$y_qf - 0.6}]
-    set name [expr {$side > 0 ? "out_p" : "out_n"}]
-    lo24::label_net $name m2 [expr {$xc - 0.5}] [expr {$y_rc + 1.6}] [expr {$xc + 0.5}] [expr {$y_rc + 2.4}] 1
+    if {$rs eq {}} {
+        lo24::label_net $out m2 [expr {$xc - 0.5}] [expr {$y_rc + 1.6}] [expr {$xc + 0.5}] [expr {$y_rc + 2.4}] 1
+    } else {
+        # RS stands on the inner side of RC, its top pad joined to the
+        # emitter strap and its bottom pad the output
+        lassign $rs rs_w rs_l
+        set x_rs [expr {$xc - $side * 5.2}]
+        set rs_pad [expr {$rs_l / 2.0 + 0.24}]
+        lo24::rppd $x_rs $y_rc $rs_w $rs_l
+        lo24::rect m2 [expr {min($x_rs, $xc)}] [expr {$y_rc + $rs_pad - 0.2}] \
+            [expr {max($x_rs, $xc)}] [expr {$y_rc + $rs_pad + 0.2}]
+        lo24::label_net $out m2 [expr {$x_rs - 0.4}] [expr {$y_rc - $rs_pad - 0.15}] \
+            [expr {$x_rs + 0.4}] [expr {$y_rc - $rs_pad + 0.15}] 1
+    }
 
-    # ----- in: base of QF out past its ring side, up to the top edge
+    # ----- base of QF out past its ring side, up to the top edge
     set x_base [expr {$side * $x_in}]
-    lo24::hwire m1 [expr {$xc + $side * 1.6}] $x_base [expr {$y_qf - 1.14}] 0.24
+    set dir [expr {$x_in > abs($xc) ? 1 : -1}]
+    lo24::hwire m1 [expr {$xc + $side * $dir * $reach_f}] $x_base [expr {$y_qf - 1.14}] 0.24
     lo24::via $x_base [expr {$y_qf - 1.14}] 1 3
     lo24::vwire m3 $x_base [expr {$y_qf - 1.14}] [expr {$y_top - 0.15}]
-    set name [expr {$side > 0 ? "in_p" : "in_n"}]
-    lo24::label_net $name m3 [expr {$x_base - 0.15}] [expr {$y_top - 1.0}] [expr {$x_base + 0.15}] [expr {$y_top - 0.3}] 1
 
-    # ----- sink_p: bottom pad of RC to the collector bar of QS
+    # ----- bottom pad of RC to the collector bar of QS
     set y_cbar [expr {$y_qs + 1.24}]
-    lo24::rect m2 [expr {$xc - 2.8}] [expr {$y_cbar - 0.2}] [expr {$xc + 2.8}] [expr {$y_rc - 0.5}]
-    lo24::rect m2 [expr {$xc - 9.0}] [expr {$y_cbar - 0.2}] [expr {$xc + 9.0}] [expr {$y_cbar + 0.2}]
-    lo24::cuts via1 [expr {$xc - 8.9}] $y_cbar [expr {$xc + 8.9}]
+    set strap [expr {max(1.0, $rc_w / 2.0 - 0.2)}]
+    lo24::rect m2 [expr {$xc - $strap}] [expr {$y_cbar - 0.2}] [expr {$xc + $strap}] [expr {$y_rc - 0.5}]
+    lo24::rect m2 [expr {$xc - $reach_s}] [expr {$y_cbar - 0.2}] [expr {$xc + $reach_s}] [expr {$y_cbar + 0.2}]
+    lo24::cuts via1 [expr {$xc - $reach_s + 0.1}] $y_cbar [expr {$xc + $reach_s - 0.1}]
 
-    # ----- sink_e: emitter bar of QS to the top pad of RE and to MZ
-    lo24::rect m2 [expr {$xc - 2.8}] [expr {$y_re + 0.8}] [expr {$xc + 2.8}] [expr {$y_qs - 0.55}]
-    lo24::hwire m2 [expr {$xc + $side * 9.0}] [expr {$side * ($x_tie - 0.415)}] [expr {$y_qs + 0.1}] 0.4
+    # ----- emitter bar of QS to the top pad of RE and to MZ
+    set strap [expr {max(1.0, $re_w / 2.0 - 0.2)}]
+    lo24::rect m2 [expr {$xc - $strap}] [expr {$y_re + $re_pad - 0.045}] [expr {$xc + $strap}] [expr {$y_qs - 0.55}]
+    lo24::hwire m2 [expr {$xc + $side * $reach_s}] [expr {$side * ($x_tie - 0.415)}] [expr {$y_qs + 0.1}] 0.4
 
-    # ----- vbn: base bar of QS out at its outer end, to MZ and the vbn line
+    # ----- base bar of QS out at its outer end, to MZ and the vbn line
     set x_via [expr {$side * $x_exit}]
     set x_vbn_strip [expr {$side * ($x_tie + 0.415)}]
-    lo24::hwire m1 [expr {$xc + $side * 9.0}] $x_via [expr {$y_qs - 1.14}] 0.24
+    lo24::hwire m1 [expr {$xc + $side * $reach_s}] $x_via [expr {$y_qs - 1.14}] 0.24
     lo24::via $x_via [expr {$y_qs - 1.14}] 1 4
     lo24::hwire m3 $x_via $x_vbn_strip [expr {$y_qs - 1.14}]
     lo24::vwire m3 $x_vbn_strip [expr {$y_qs - 1.14}] [expr {$y_qs + 0.1}]
     lo24::cut via2 $x_vbn_strip [expr {$y_qs + 0.1}]
     lo24::vwire m4 $x_via [expr {$y_qs - 1.14}] $y_vbn
 
-    # ----- enb: gate pad of MZ down to the enb line
+    # ----- gate pad of MZ down to the enb line
+    # The via sits on the enb line itself, so that the vbn line can pass
+    # above it to the next stack.
     set x_gate [expr {$side * $x_tie}]
-    lo24::rect m2 [expr {$x_gate - 0.115}] [expr {$y_enb + 0.8}] [expr {$x_gate + 0.115}] [expr {$y_qs - 0.7}]
-    lo24::via $x_gate [expr {$y_enb + 0.9}] 2 4
-    lo24::vwire m4 $x_gate [expr {$y_enb + 0.9}] $y_enb
+    lo24::rect m2 [expr {$x_gate - 0.115}] [expr {$y_enb - 0.2}] [expr {$x_gate + 0.115}] [expr {$y_qs - 0.7}]
+    lo24::via $x_gate $y_enb 2 4
 
-    # ----- sink_sw: upper switch row to the bottom pad of RE
-    lo24::rect m3 [expr {$xc - 2.5}] [expr {$y_row_a + 1.8}] [expr {$xc + 2.5}] [expr {$y_re - 0.65}]
-    lo24::cuts via2 [expr {$xc - 2.7}] [expr {$y_re - 0.845}] [expr {$xc + 2.7}]
+    # ----- upper switch row to the bottom pad of RE
+    set half_re [expr {$re_w / 2.0}]
+    lo24::rect m3 [expr {$xc - $half_re + 0.5}] [expr {$y_row_a + 1.8}] [expr {$xc + $half_re - 0.5}] [expr {$y_re - 0.65}]
+    lo24::cuts via2 [expr {$xc - $half_re + 0.3}] [expr {$y_re - $re_pad}] [expr {$xc + $half_re - 0.3}]
 
     # ----- switch straps on Metal4
     # Drain straps join the two drain bars, ground straps the two source bars
-    # and the ground rail, four of each across the row.
-    for {set j 0} {$j < 8} {incr j} {
-        set xs [expr {$xc + $side * (-12.0 + $j * 3.43)}]
+    # and the ground rail, alternating across the row.
+    set row [expr {$fingers * 0.83}]
+    set straps [expr {$fingers > 20 ? 8 : 4}]
+    set step [expr {($row - 3.4) / ($straps - 1)}]
+    for {set j 0} {$j < $straps} {incr j} {
+        set xs [expr {$xc + $side * (-$row / 2.0 + 1.7 + $j * $step)}]
         set x1 [expr {$xs - 0.8}]
         set x2 [expr {$xs + 0.8}]
         if {$j % 2 == 0} {
@@ -226,12 +248,41 @@ proc buffer::half {side} {
         }
     }
 
-    # ----- en: gate bars of both rows, joined at the outer end
+    # ----- gate bars of both rows, joined at the outer end and run to the axis
+    set outer [expr {$xc + $side * ($row / 2.0 + 0.8)}]
     foreach y [list $y_row_b $y_row_a] {
-        lo24::rect m2 0 [expr {$y - 3.0}] [expr {$xc + $side * 14.5}] [expr {$y - 2.585}]
+        lo24::rect m2 0 [expr {$y - 3.0}] $outer [expr {$y - 2.585}]
     }
-    lo24::rect m2 [expr {$xc + $side * 14.1}] [expr {$y_row_b - 3.0}] \
-        [expr {$xc + $side * 14.5}] [expr {$y_row_a - 2.585}]
+    lo24::rect m2 [expr {$outer - $side * 0.4}] [expr {$y_row_b - 3.0}] $outer [expr {$y_row_a - 2.585}]
+}
+
+# ==============================================================================
+# Half of the buffer
+# ==============================================================================
+# The pin stack is the inner column and the div1 stack the outer one. The
+# vbn and enb lines run across both.
+
+proc buffer::half {side} {
+    variable column
+    variable column_div1
+    variable x_exit
+    variable x_tie
+    variable x_in
+    variable x_exit_div1
+    variable x_tie_div1
+    variable x_in_div1
+    variable y_top
+    set s [expr {$side > 0 ? "p" : "n"}]
+
+    # pin pair: QF 2 emitters, QS 3, RC 47 Ohm, RE 52 Ohm, MS 60 fingers
+    stack $side $column $x_exit $x_tie $x_in 2 3 {5.4 0.7} {5.4 0.82} 30 out_$s out_$s
+    # div1 pair: QF 2 emitters, QS 2, RC 121 Ohm, RE 150 Ohm, MS 26 fingers, RS 256 Ohm
+    stack $side $column_div1 $x_exit_div1 $x_tie_div1 $x_in_div1 2 2 {2.4 0.85} {2.4 1.12} 13 clk_$s dout_$s {2.4 2.1}
+
+    # ----- in: both bases joined at the top edge
+    lo24::hwire m3 [expr {$side * $x_in}] [expr {$side * $x_in_div1}] [expr {$y_top - 0.5}]
+    lo24::label_net in_$s m3 [expr {$side * $x_in - 0.15}] [expr {$y_top - 1.0}] \
+        [expr {$side * $x_in + 0.15}] [expr {$y_top - 0.3}] 1
 }
 
 # ==============================================================================
@@ -243,8 +294,8 @@ proc buffer::draw {} {
     variable y_vbn
     variable y_vcc
     variable x_edge
-    variable x_exit
-    variable x_tie
+    variable x_exit_div1
+    variable x_tie_div1
 
     foreach side {1 -1} {
         half $side
@@ -256,17 +307,11 @@ proc buffer::draw {} {
     lo24::ground_rail [expr {-$x_edge}] $x_edge 0
     lo24::rect m3 [expr {-$x_edge}] -0.45 $x_edge 1.0
     lo24::label_net gnd m3 -0.5 -0.3 0.5 0.3 1
-    lo24::hwire m4 [expr {-$x_exit}] $x_exit $y_vbn
+    lo24::hwire m4 [expr {-$x_exit_div1}] $x_exit_div1 $y_vbn
     lo24::label_net vbn m4 -0.5 [expr {$y_vbn - 0.15}] 0.5 [expr {$y_vbn + 0.15}] 1
-    lo24::hwire m4 [expr {-$x_tie}] $x_tie $y_enb
+    lo24::hwire m4 [expr {-$x_tie_div1}] $x_tie_div1 $y_enb
     lo24::label_net enb m4 -0.5 [expr {$y_enb - 0.15}] 0.5 [expr {$y_enb + 0.15}] 1
     lo24::label_net en m2 -0.5 1.2 0.5 1.615 1
-
-    # ----- inner nets of the p half, for probing
-    lo24::label_net sink_p m2 14.5 [expr {$y_vcc - 11.0}] 15.5 [expr {$y_vcc - 10.4}]
-    lo24::label_net sink_e_p m2 14.5 17.2 15.5 17.8
-    lo24::label_net sink_n m2 -15.5 [expr {$y_vcc - 11.0}] -14.5 [expr {$y_vcc - 10.4}]
-    lo24::label_net sink_e_n m2 -15.5 17.2 -14.5 17.8
 
     lo24::flush_vias
 }
@@ -277,7 +322,7 @@ proc buffer::build {name} {
     if {[catch {
         drc off
         gds readonly true
-        make_npn_cells {2 10}
+        make_npn_cells {2 3}
         load $name
         draw
         select top cell
