@@ -5,10 +5,12 @@
 # The transistor runs are those of the tune bench at 13 tuning points in each
 # band: the VCO with its bias, buffer and the extracted div1 as load, from a
 # settled start. One wake-up of the whole LO gives the model its envelope,
-# pin levels and supply currents. The tank law is fitted on every other
-# tuning point, and the compiled model is simulated at all of them.
+# pin levels, supply currents and the charge that a wake returns to vtune.
+# The tank law is fitted on every other tuning point, and the compiled model
+# is simulated at all of them.
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -43,6 +45,15 @@ SEED_AMPS = 0.5e-3 * 0.35e-12 / 2e-12
 R_VCO = 39.0
 R_DIV = 100.0
 
+# The vtune pin is read through the loop filter. Its capacitance comes from an
+# AC point at each awake transistor point and at the sleep operating point of
+# the wake-up, and the charge of a wake from the filter's capacitors before
+# enable and over the last nanosecond of the wake-up.
+LOOP_FILTER = ROOT / "benches/loop_filter.spice"
+PIN_HZ = 1e6
+V_WAKE = 1.25
+HELD_WINDOW = 1e-9
+
 # Supplies, reference and controls of the transistor points and of the model,
 # the band and tuning voltage set by alterparam
 SOURCES = """.param band_bit=0 tune_v=0.5
@@ -51,11 +62,11 @@ vcc     vcc      0 {vdd}
 vref    vrefsup  0 {vdd}
 iref    vrefsup  iref 100u
 rref    vrefsup  iref 10meg
-venable en_src   0 {vdd}
+venable en_src   0 {enable}
 renable en_src   enable 1k
 vband   band_src 0 {{band_bit*{vdd}}}
 rband   band_src band 1k
-vtune   tune_src 0 {{tune_v}}
+vtune   tune_src 0 dc {{tune_v}} ac 1
 xfilter tune_src vt 0 loop_filter
 """
 
@@ -71,9 +82,9 @@ vlo     vcclo    0 {vdd}
 xctrl   vcc 0 enable band en enb bank                  lo24_ctrl
 xbias   vcc 0 en enb iref vbn vg vrep1 vrep2 vbt       lo24_bias
 xvco    vcc 0 en enb vbt vg vt bank tank_p tank_n      lo24_vco
-xbuffer vcc 0 en enb vbn tank_p tank_n vco_p vco_n     lo24_buffer
-xdiv1   vcc 0 en enb vrep1 vco_p vco_n half_p half_n   lo24_div1
-xwires  0 tank_p tank_n vco_p vco_n half_p half_n 0 0 0 0 vbn vrep1 vrep2 lo24_wires
+xbuffer vcc 0 en enb vbn tank_p tank_n vco_p vco_n clk_p clk_n lo24_buffer
+xdiv1   vcc 0 en enb vrep1 clk_p clk_n half_p half_n   lo24_div1
+xwires  0 tank_p tank_n vco_p vco_n clk_p clk_n half_p half_n 0 0 0 0 vbn vrep1 vrep2 lo24_wires
 xload   vcclo 0 vco_p vco_n lo_input
 
 * Settled start, as in the tune bench: 16 mA through the inductor at the
@@ -84,6 +95,15 @@ iseed   tank_n   tank_p pwl(0 16m 2p 0)
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
+"""
+
+PIN = """alterparam band_bit = {band}
+alterparam tune_v = {vtune}
+reset
+save v(vt)
+ac lin 1 {hertz} {hertz}
+wrdata {name} v(vt)
+destroy all
 """
 
 POINT = """alterparam band_bit = {band}
@@ -105,9 +125,12 @@ iseed_n xlo.tank_n 0 pwl(0 0 {t_enable} 0 {seed_on} {seed} {seed_hold} {seed} {s
 set wr_singlescale
 set wr_vecnames
 set num_threads=1
-save v(vco_p) v(vco_n) v(div_p) v(div_n) v(iref) i(vcc)
+save v(vco_p) v(vco_n) v(div_p) v(div_n) v(iref) i(vcc) v(vt) v(xfilter.zero)
+ac lin 1 {hertz} {hertz}
+wrdata pin_sleep.txt v(vt)
+destroy all
 tran 1p {stop} 0 1p
-wrdata wake.txt v(vco_p) v(vco_n) v(div_p) v(div_n) v(iref) i(vcc)
+wrdata wake.txt v(vco_p) v(vco_n) v(div_p) v(div_n) v(iref) i(vcc) v(vt) v(xfilter.zero)
 .endc
 .end
 """
@@ -128,6 +151,34 @@ set wr_vecnames
 """
 
 
+# The model's own wake-up, with its pin read in sleep first
+MODEL_WAKE = """* the model's vtune pin over a wake-up
+.control
+pre_osdi {osdi}
+set num_threads=1
+.endc
+.include {card}
+.include {root}/benches/loop_filter.spice
+
+{sources}nlo     vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24_model
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam band_bit = 0
+alterparam tune_v = {vtune}
+reset
+save v(vt) v(xfilter.zero)
+ac lin 1 {hertz} {hertz}
+wrdata model_pin_sleep.txt v(vt)
+destroy all
+tran 1p {stop} 0 1p
+wrdata model_wake.txt v(vt) v(xfilter.zero)
+.endc
+.end
+"""
+
+
 class ModelError(Exception):
     pass
 
@@ -144,21 +195,27 @@ def point_name(band, vtune):
     return f"point_b{band}_v{vtune:.3f}.txt"
 
 
+def pin_name(band, vtune):
+    return f"pin_b{band}_v{vtune:.3f}.txt"
+
+
 def transistor_runs(conditions):
     folder = conditions.folder
     points = [(band, vtune) for band in BANDS for vtune in TUNE]
     fields = dict(header=conditions.header, netlist=conditions.netlist, root=ROOT, vdd=conditions.vdd)
     decks = {}
     for worker in range(WORKERS):
-        text = POINT_HEAD.format(worker=worker, sources=SOURCES.format(vdd=conditions.vdd), **fields)
+        text = POINT_HEAD.format(worker=worker, sources=SOURCES.format(vdd=conditions.vdd, enable=conditions.vdd),
+                                 **fields)
         for band, vtune in points[worker::WORKERS]:
+            text += PIN.format(band=band, vtune=vtune, hertz=PIN_HZ, name=pin_name(band, vtune))
             text += POINT.format(band=band, vtune=vtune, step="0.5p", stop=POINT_STOP, name=point_name(band, vtune))
         decks[f"points{worker}"] = text + ".endc\n.end\n"
 
     enable = f"pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 50e-12} {conditions.vdd})"
-    decks["wake"] = conditions.head("wake-up of the whole LO", enable=enable, band=0, vtune=1.25) + WAKE.format(
+    decks["wake"] = conditions.head("wake-up of the whole LO", enable=enable, band=0, vtune=V_WAKE) + WAKE.format(
         t_enable=T_ENABLE, seed=SEED_AMPS, seed_on=T_ENABLE + 0.5e-12, seed_hold=T_ENABLE + 2e-12,
-        seed_off=T_ENABLE + 2.5e-12, stop=WAKE_STOP)
+        seed_off=T_ENABLE + 2.5e-12, stop=WAKE_STOP, hertz=PIN_HZ)
     run_ngspice_all(folder, decks)
 
 
@@ -270,14 +327,96 @@ def wake_figures(path, vdd):
 
 
 # ==============================================================================
+# vtune pin
+# ==============================================================================
+
+def spice_number(word):
+    """Value of a SPICE number with its scale suffix, or None."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", word.lower())
+    if not match:
+        return None
+    return float(match.group(1)) * scales.get(match.group(2), 1.0)
+
+
+def loop_filter(path=LOOP_FILTER):
+    """Hold resistor, pin capacitor and zero branch of the loop filter deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: loop filter deck is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("rhold", "cpin", "rzero", "czero"):
+            value = spice_number(words[3]) if len(words) > 3 else None
+            if value is None or value <= 0:
+                raise ModelError(f"{path}: cannot read the element line: {line.strip()}")
+            found[words[0].lower()] = value
+    missing = {"rhold", "cpin", "rzero", "czero"} - set(found)
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(sorted(missing))}")
+    return found
+
+
+def pin_capacitance(path, network, hertz=PIN_HZ):
+    """Capacitance of the LO's vtune pin from v(vt) of a 1 V AC source behind the loop filter."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: AC result is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[1]) != 3 or [word.lower() for word in lines[0]] != ["frequency", "v(vt)", "v(vt)"]:
+        raise WaveformError(f"{path}: expected a header and one point of frequency, real and imaginary v(vt)")
+    values = [spice_number(word) for word in lines[1]]
+    if None in values or not all(math.isfinite(value) for value in values):
+        raise WaveformError(f"{path}: the AC point is garbled: {' '.join(lines[1])[:80]}")
+    frequency, real, imaginary = values
+    if abs(frequency / hertz - 1) > 1e-6:
+        raise ModelError(f"{path}: AC point at {frequency:g} Hz, not {hertz:g} Hz")
+    omega = 2 * math.pi * hertz
+    pin = complex(real, imaginary)
+    if abs(pin) == 0:
+        raise ModelError(f"{path}: v(vt) is zero")
+    drawn = (1 - pin) / network["rhold"]
+    filtered = pin * (1j * omega * network["cpin"] + 1 / (network["rzero"] + 1 / (1j * omega * network["czero"])))
+    capacitance = ((drawn - filtered) / pin).imag / omega
+    if capacitance <= 0:
+        raise ModelError(f"{path}: the vtune pin reads {capacitance * 1e15:.2f} fF, not a capacitance")
+    return capacitance
+
+
+def held_charge(waves, network, t_enable, t_held=None):
+    """Charge that a wake leaves on the loop filter's capacitors, from before enable to t_held."""
+    time = waves.time
+    t_held = time[-1] if t_held is None else t_held
+    if time[0] > 0 or t_enable <= time[0] or time[-1] < t_held or t_held - HELD_WINDOW < t_enable:
+        raise WaveformError(f"{waves.path}: the run does not cover the sleep and the held window")
+    charge = 0.0
+    for name, capacitor in (("v(vt)", "cpin"), ("v(xfilter.zero)", "czero")):
+        before = measure.time_average(time, waves[name], start=time[0], stop=t_enable)
+        after = measure.time_average(time, waves[name], start=t_held - HELD_WINDOW, stop=t_held)
+        charge += network[capacitor] * (after - before)
+    return charge
+
+
+def fit_pin(awake, asleep, charge):
+    """Pin capacitance of each state and the charge of a wake at V_WAKE."""
+    awake = np.asarray(list(awake), float)
+    if len(awake) == 0 or not np.all(awake > 0) or asleep <= 0:
+        raise ModelError("the vtune pin has no positive capacitance to fit")
+    return {"c_pin_run": float(np.mean(awake)), "c_pin_sleep": float(asleep), "q_wake": float(charge),
+            "v_wake": V_WAKE}
+
+
+# ==============================================================================
 # Model
 # ==============================================================================
 
-def model_card(path, inductance, law, wake):
+def model_card(path, inductance, law, wake, pin):
     values = {"l_tank": inductance, "r_vco": R_VCO, "r_div": R_DIV}
     for band in BANDS:
         values.update({f"{key}_{band}": value for key, value in law[band].items()})
     values.update(wake)
+    values.update(pin)
     lines = [f"+ {name:<10} = {value:.8g}" for name, value in values.items()]
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     path.write_text(f"* lo24 model card of corner {corner}, written by benches/model.py\n"
@@ -296,13 +435,27 @@ def model_runs(conditions, card, wake):
     # Each point runs until the wake offset has decayed to a part in 10^7
     settle = wake["t_start"] + 4 * wake["t_rise"] + max(16 * wake["t_wake"], 1.0)
     stop = (settle + 1.0) * 1e-9
-    text = MODEL_HEAD.format(osdi=osdi, card=card, root=ROOT, sources=SOURCES.format(vdd=conditions.vdd))
+    sources = SOURCES.format(vdd=conditions.vdd, enable=conditions.vdd)
+    text = MODEL_HEAD.format(osdi=osdi, card=card, root=ROOT, sources=sources)
+    text += PIN.format(band=0, vtune=V_WAKE, hertz=PIN_HZ, name="model_pin_run.txt")
     for band in BANDS:
         for vtune in TUNE:
             text += POINT.format(band=band, vtune=vtune, step="1p", stop=stop, name="model_" + point_name(band, vtune))
-    run_ngspice_all(folder, {"model": text + ".endc\n.end\n"})
+    enable = f"pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 50e-12} {conditions.vdd})"
+    sources = SOURCES.format(vdd=conditions.vdd, enable=enable)
+    waking = MODEL_WAKE.format(osdi=osdi, card=card, root=ROOT, sources=sources, vtune=V_WAKE, hertz=PIN_HZ,
+                               stop=WAKE_STOP)
+    run_ngspice_all(folder, {"model": text + ".endc\n.end\n", "model_wake": waking})
     return {(band, vtune): point_frequency(folder / ("model_" + point_name(band, vtune)))
             for band in BANDS for vtune in TUNE}
+
+
+def model_pin(folder, network):
+    """Pin capacitance of each state and the charge of a wake, as the compiled model gives them."""
+    waves = read_wrdata(folder / "model_wake.txt")
+    return {"c_pin_run": pin_capacitance(folder / "model_pin_run.txt", network),
+            "c_pin_sleep": pin_capacitance(folder / "model_pin_sleep.txt", network),
+            "q_wake": held_charge(waves, network, T_ENABLE)}
 
 
 # ==============================================================================
@@ -319,9 +472,14 @@ def main():
         tuning.write_points(folder / "transistor.csv", points)
         law = fit_tank(points, inductance)
         wake = wake_figures(folder / "wake.txt", conditions.vdd)
+        network = loop_filter()
+        pin = fit_pin((pin_capacitance(folder / pin_name(band, vtune), network) for band in BANDS for vtune in TUNE),
+                      pin_capacitance(folder / "pin_sleep.txt", network),
+                      held_charge(read_wrdata(folder / "wake.txt"), network, T_ENABLE))
         card = folder / "lo24_model.mod"
-        model_card(card, inductance, law, wake)
+        model_card(card, inductance, law, wake, pin)
         modelled = model_runs(conditions, card, wake)
+        modelled_pin = model_pin(folder, network)
         tuning.write_points(folder / "model.csv", modelled)
         measured = tuning.figures(points)
         predicted = tuning.figures(modelled)
@@ -350,6 +508,12 @@ def main():
     print(f"df_wake_ppm = {wake['df_wake'] * 1e6:.1f}")
     print(f"t_wake_ns = {wake['t_wake']:.3f}")
     print(f"i_run_ma = {wake['i_run'] * 1e3:.3f}")
+    print(f"c_pin_run_ff = {pin['c_pin_run'] * 1e15:.2f}")
+    print(f"c_pin_sleep_ff = {pin['c_pin_sleep'] * 1e15:.2f}")
+    print(f"q_wake_fc = {pin['q_wake'] * 1e15:.2f}")
+    print(f"model_c_pin_run_ff = {modelled_pin['c_pin_run'] * 1e15:.2f}")
+    print(f"model_c_pin_sleep_ff = {modelled_pin['c_pin_sleep'] * 1e15:.2f}")
+    print(f"model_q_wake_fc = {modelled_pin['q_wake'] * 1e15:.2f}")
 
 
 if __name__ == "__main__":

@@ -51,17 +51,18 @@ iseed_n xlo.tank_n 0 pwl(0 0 {t_enable} 0 {t_enable+0.5p} {seed_amps} {t_enable+
 * same at the end of the run as at the settle time, and the settle time comes
 * out within one divided cycle of a 1.5 ps run (doc/notes/startup_bench_time.md).
 .options method=trap
-.save v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
+.save v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n) v(vt) v(xfilter.zero) i(vcc)
 
 * ngspice -b runs the control block before any .tran card and then the card
 * as well, so the one analysis is started from the control block
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
 * wake-up with +1 mV, to 42 ns so that the last 3 ns is the settled reference
 tran 2p 42n 0 2p
-wrdata plus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n)
+wrdata plus.txt v(xlo.tank_p) v(xlo.tank_n) v(vco_p) v(vco_n) v(div_p) v(div_n) v(vt) v(xfilter.zero) i(vcc)
 rusage time
 destroy all
 

@@ -3,6 +3,7 @@
 # startup_post.py  Settling time and seed phase of the wake-up runs
 # ------------------------------------------------------------------------------
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -34,6 +35,13 @@ DRIFT_TOL = 1e-4
 
 # The tank of each run must have grown to half the settled swing by T_PHASE
 GROWN_SHARE = 0.5
+
+# The held tuning node is read over the 1 ns before 40 ns after enable, which
+# averages out the ripple that the varactors put on the pin, against its mean
+# over the sleep before enable.
+LOOP_FILTER = Path(__file__).resolve().parent / "loop_filter.spice"
+T_HELD = 40e-9
+HELD_WINDOW = 1e-9
 
 
 def fail(message):
@@ -83,6 +91,58 @@ def seed_and_phase(waves, settled_tank_pp):
     return seed, measure.phase_deg(time, tank, f_tank, T_PHASE)
 
 
+# ==============================================================================
+# Held tuning node
+# ==============================================================================
+
+def filter_capacitors(path=LOOP_FILTER):
+    """Capacitance of the loop filter's pin and zero, in farads, from its deck."""
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+    found = {}
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: loop filter deck is missing")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("cpin", "czero"):
+            match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnu]?)", words[3].lower()) if len(words) > 3 else None
+            if not match:
+                raise measure.MeasureError(f"{path}: cannot read the capacitor line: {line.strip()}")
+            found[words[0].lower()] = float(match.group(1)) * units.get(match.group(2), 1.0)
+    if set(found) != {"cpin", "czero"} or min(found.values()) <= 0:
+        raise measure.MeasureError(f"{path}: cpin and czero are not both given")
+    return found["cpin"], found["czero"]
+
+
+def held_shift(waves, capacitors):
+    """Move of the loop filter's pin and the charge it stored, 40 ns after enable."""
+    time = waves.time
+    if time[0] > 0 or time[-1] < T_ENABLE + T_HELD:
+        raise WaveformError(f"{waves.path}: the run does not cover the sleep and 40 ns after enable")
+    c_pin, c_zero = capacitors
+    moves = []
+    for name in ("v(vt)", "v(xfilter.zero)"):
+        before = measure.time_average(time, waves[name], start=0.0, stop=T_ENABLE)
+        held = measure.time_average(time, waves[name], start=T_ENABLE + T_HELD - HELD_WINDOW,
+                                    stop=T_ENABLE + T_HELD)
+        moves.append(held - before)
+    return moves[0], c_pin * moves[0] + c_zero * moves[1]
+
+
+# ==============================================================================
+# Supply
+# ==============================================================================
+
+def supply(waves):
+    """Largest supply current after enable and the running current at the end, in amperes."""
+    time = waves.time
+    drawn = -waves["i(vcc)"]
+    after = drawn[time > T_ENABLE]
+    if len(after) == 0:
+        raise WaveformError(f"{waves.path}: no samples after enable")
+    return float(after.max()), measure.time_average(time, drawn, start=time[-1] - WINDOW)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -100,6 +160,8 @@ def main():
         divided = plus.diff("v(div_p)", "v(div_n)")
         settle = measure.settle_time(plus.time, divided, settled["f_div"], REL_TOL, settled["full_swing"],
                                      start=T_ENABLE, window=CYCLES)
+        shift, charge = held_shift(plus, filter_capacitors())
+        inrush, running = supply(plus)
         seeds, phases = {}, {}
         for name, waves in (("plus", plus), ("minus", minus)):
             seeds[name], phases[name] = seed_and_phase(waves, settled_tank_pp)
@@ -112,6 +174,11 @@ def main():
     print(f"full_swing_mv = {settled['full_swing'] * 1e3:.1f}")
     for name in ("plus", "minus"):
         print(f"seed_{name}_mv = {seeds[name] * 1e3:.3f}")
+    print(f"vtune_shift_mv = {shift * 1e3:.3f}")
+    print(f"vtune_shift_abs_mv = {abs(shift) * 1e3:.3f}")
+    print(f"wake_charge_fc = {charge * 1e15:.1f}")
+    print(f"inrush_ma = {inrush * 1e3:.2f}")
+    print(f"running_ma = {running * 1e3:.2f}")
 
     reason = None
     if not settled["divides"]:

@@ -50,11 +50,18 @@ parameter real div_edge  = 3.0     from (0:inf);   // squareness of the divided 
 parameter real i_run     = 33e-3   from [0:inf);
 parameter real i_sleep   = 1e-9    from [0:inf);
 parameter real r_iref    = 8e3     from (0:inf);
+
+// vtune pin: capacitance of each state and the charge that a wake at v_wake
+// returns to the node that holds vtune
+parameter real c_pin_run   = 150e-15 from (0:inf);
+parameter real c_pin_sleep = 150e-15 from (0:inf);
+parameter real q_wake      = 0.0;
+parameter real v_wake      = 1.25;
 parameter real v_edge    = 0.05    from (0:inf);   // width of the logic thresholds
 parameter integer waveforms = 1    from [0:1];     // 0: outputs rest at their common mode
 
 real vdd, awake, upper, c_0, c_1, cap, hertz, running, envelope;
-real angle, quarter, square, carrier, quadrature, square_q;
+real angle, quarter, square, carrier, quadrature, square_q, q_pin;
 
 analog begin
 
@@ -113,7 +120,9 @@ analog begin
     // ==========================================================================
     I(vcc, gnd)    <+ i_sleep + awake * (i_run - i_sleep);
     I(iref, gnd)   <+ V(iref, gnd) / r_iref;
-    I(vtune, gnd)  <+ 1e-12 * V(vtune, gnd);
+    q_pin = c_pin_sleep * V(vtune, gnd)
+            + awake * ((c_pin_run - c_pin_sleep) * (V(vtune, gnd) - v_wake) - q_wake);
+    I(vtune, gnd)  <+ ddt(q_pin) + 1e-12 * V(vtune, gnd);
     I(band, gnd)   <+ 1e-12 * V(band, gnd);
     I(enable, gnd) <+ 1e-12 * V(enable, gnd);
 end

@@ -114,3 +114,116 @@ def test_bad_waveforms_fail(name):
         bench.wake_figures(CASES / name, 2.5)
     with pytest.raises(WaveformError):
         bench.point_frequency(CASES / name)
+
+
+# ==============================================================================
+# vtune pin
+# ==============================================================================
+
+NETWORK = {"rhold": 1e6, "cpin": 2e-12, "rzero": 2e3, "czero": 20e-12}
+
+
+def write_pin(path, capacitance, hertz=bench.PIN_HZ):
+    """v(vt) of a 1 V AC source through the loop filter into a pin of this capacitance."""
+    omega = 2 * math.pi * hertz
+    load = 1j * omega * (NETWORK["cpin"] + capacitance) + 1 / (NETWORK["rzero"] + 1 / (1j * omega * NETWORK["czero"]))
+    pin = 1 / (1 + NETWORK["rhold"] * load)
+    path.write_text(f" frequency v(vt) v(vt)\n {hertz:.8e} {pin.real:.9e} {pin.imag:.9e}\n")
+
+
+def write_held(path, pin_mv, zero_mv, t_enable=bench.T_ENABLE):
+    """Pin and zero of the loop filter at 1.25 V, kicked at enable and settled well before the end."""
+    time = np.arange(0, bench.WAKE_STOP + 1e-12, 1e-12)
+    since = np.clip(time - t_enable, 0, None)
+    settled = 1 - np.exp(-since / 1e-9)
+    ripple = 0.3e-3 * np.sin(2 * np.pi * 48e9 * time) * (time > t_enable)
+    pin = 1.25 + 1e-3 * pin_mv * settled + ripple
+    zero = 1.25 + 1e-3 * zero_mv * settled
+    np.savetxt(path, np.column_stack([time, pin, zero]), header="time v(vt) v(xfilter.zero)", comments="",
+               fmt="%.9e")
+
+
+def test_loop_filter_reads_the_bench_deck():
+    assert bench.loop_filter() == pytest.approx(NETWORK)
+
+
+@pytest.mark.parametrize("text", ["", "rhold set pin 1meg\ncpin pin gnd 2p\nrzero pin zero 2k\n",
+                                  "rhold set pin 1meg\ncpin pin gnd 2p\nrzero pin zero 2k\nczero zero gnd lots\n",
+                                  "rhold set pin\ncpin pin gnd 2p\nrzero pin zero 2k\nczero zero gnd 20p\n"])
+def test_loop_filter_refuses_a_bad_deck(tmp_path, text):
+    deck = tmp_path / "loop_filter.spice"
+    deck.write_text(text)
+    with pytest.raises(bench.ModelError):
+        bench.loop_filter(deck)
+    with pytest.raises(bench.ModelError):
+        bench.loop_filter(tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("capacitance", [150e-15, 300e-15])
+def test_pin_capacitance_recovers_a_known_load(tmp_path, capacitance):
+    # A reading that left out the filter's own capacitors, or took hertz for
+    # radians, would be off by far more than the 0.1% allowed
+    write_pin(tmp_path / "pin.txt", capacitance)
+    assert bench.pin_capacitance(tmp_path / "pin.txt", NETWORK) == pytest.approx(capacitance, rel=1e-3)
+
+
+def test_pin_capacitance_refuses_an_unloaded_or_inductive_pin(tmp_path):
+    write_pin(tmp_path / "pin.txt", -50e-15)
+    with pytest.raises(bench.ModelError):
+        bench.pin_capacitance(tmp_path / "pin.txt", NETWORK)
+
+
+@pytest.mark.parametrize("text", ["", " frequency v(vt) v(vt)\n",
+                                  " frequency v(vt) v(vt)\n 1.0e+06 0.5\n",
+                                  " frequency v(vt) v(vt)\n 1.0e+06 0.5 nope\n",
+                                  " frequency v(vco_p) v(vco_p)\n 1.0e+06 0.5 -0.1\n"])
+def test_pin_capacitance_refuses_a_garbled_point(tmp_path, text):
+    (tmp_path / "pin.txt").write_text(text)
+    with pytest.raises(WaveformError):
+        bench.pin_capacitance(tmp_path / "pin.txt", NETWORK)
+    with pytest.raises(WaveformError):
+        bench.pin_capacitance(tmp_path / "missing.txt", NETWORK)
+
+
+def test_pin_capacitance_refuses_another_frequency(tmp_path):
+    write_pin(tmp_path / "pin.txt", 150e-15, hertz=2e6)
+    with pytest.raises(bench.ModelError):
+        bench.pin_capacitance(tmp_path / "pin.txt", NETWORK)
+
+
+@pytest.mark.parametrize("pin_mv, zero_mv, charge", [(1.0, 3.0, 62e-15), (-2.0, -2.0, -44e-15)])
+def test_held_charge_weighs_each_capacitor(tmp_path, pin_mv, zero_mv, charge):
+    # 1 mV on the pin and 3 mV on the zero store 2 pF x 1 mV + 20 pF x 3 mV;
+    # swapped capacitors would give 26 fC and the pin alone 22 fC
+    write_held(tmp_path / "wake.txt", pin_mv, zero_mv)
+    waves = bench.read_wrdata(tmp_path / "wake.txt")
+    assert bench.held_charge(waves, NETWORK, bench.T_ENABLE) == pytest.approx(charge, abs=0.3e-15)
+
+
+def test_held_charge_needs_the_sleep_before_enable(tmp_path):
+    write_held(tmp_path / "wake.txt", 1.0, 1.0)
+    waves = bench.read_wrdata(tmp_path / "wake.txt")
+    with pytest.raises(WaveformError):
+        bench.held_charge(waves, NETWORK, 0.0)
+    with pytest.raises(WaveformError):
+        bench.held_charge(waves, NETWORK, bench.T_ENABLE, t_held=2 * bench.WAKE_STOP)
+
+
+def test_fit_pin_keeps_each_state_and_the_sign_of_the_charge():
+    fitted = bench.fit_pin([140e-15, 160e-15], 155e-15, -8e-15)
+    assert fitted == pytest.approx({"c_pin_run": 150e-15, "c_pin_sleep": 155e-15, "q_wake": -8e-15,
+                                    "v_wake": bench.V_WAKE})
+    with pytest.raises(bench.ModelError):
+        bench.fit_pin([], 155e-15, 0.0)
+    with pytest.raises(bench.ModelError):
+        bench.fit_pin([150e-15], 0.0, 0.0)
+
+
+def test_model_card_carries_the_pin(tmp_path):
+    law = {band: {"c_min": 170e-15, "c_var": 20e-15, "v_mid": 1.4, "v_width": 0.3} for band in bench.BANDS}
+    pin = bench.fit_pin([150e-15], 155e-15, -8e-15)
+    values = bench.model_card(tmp_path / "card.mod", INDUCTANCE, law, {"t_start": 4.0}, pin)
+    text = (tmp_path / "card.mod").read_text()
+    assert values["q_wake"] == pytest.approx(-8e-15)
+    for name in ("c_pin_run", "c_pin_sleep", "q_wake", "v_wake"):
+        assert f"+ {name:<10} = " in text

@@ -70,7 +70,7 @@ T {The fixed part is gate oxide, which moves against cap_cmim at the
 process corners, so the tank frequency spreads 1 to 2% instead of 4 to 5%.} 0 480 0 0 0.2 0.2 {}
 T {vtune follower} 1120 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -80 0 0 {name=MT model=sg13_hv_nmos spiceprefix=X w=80u l=1u ng=16 m=1}
-C {lab_pin.sym} 1180 -110 0 1 {name=l28 sig_type=std_logic lab=sf_d}
+C {lab_pin.sym} 1180 -110 0 1 {name=l28 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1140 -80 0 0 {name=l29 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 1180 -50 0 1 {name=l30 sig_type=std_logic lab=vsd}
 C {lab_pin.sym} 1180 -80 0 1 {name=l31 sig_type=std_logic lab=gnd}
@@ -289,18 +289,20 @@ T {The bank lowers the tank resistance, so band 0 gets 2.5 mA.
 In power-down the tail collectors float near vcc, so the emitters are tied
 to vbt and BVCES applies.} 1920 1240 0 0 0.2 0.2 {}
 T {Follower in power-down} 3400 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -80 0 0 {name=MD model=sg13_hv_pmos spiceprefix=X w=20u l=0.45u ng=4 m=1}
-C {lab_pin.sym} 3420 -110 0 1 {name=l200 sig_type=std_logic lab=vcc}
-C {lab_pin.sym} 3380 -80 0 0 {name=l201 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3420 -50 0 1 {name=l202 sig_type=std_logic lab=sf_d}
-C {lab_pin.sym} 3420 -80 0 1 {name=l203 sig_type=std_logic lab=vcc}
-T {follower drain, opens in power-down} 3550 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 190 0 0 {name=MZ model=sg13_hv_nmos spiceprefix=X w=1u l=0.45u ng=1 m=1}
-C {lab_pin.sym} 3420 160 0 1 {name=l204 sig_type=std_logic lab=vsd}
-C {lab_pin.sym} 3380 190 0 0 {name=l205 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 3420 220 0 1 {name=l206 sig_type=std_logic lab=gnd}
+C {sg13g2_pr/rhigh.sym} 3420 -80 0 0 {name=RH model=rhigh spiceprefix=X body=gnd b=0 m=1 w=0.5u l=340u}
+C {lab_pin.sym} 3420 -110 0 1 {name=l200 sig_type=std_logic lab=vsd}
+C {lab_pin.sym} 3420 -50 0 1 {name=l201 sig_type=std_logic lab=gnd}
+T {1 MOhm keeper, 1.8 uA in power-down at fast_hot, vtune 2.0 V} 3550 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 190 0 0 {name=MC model=sg13_hv_nmos spiceprefix=X w=3u l=5u ng=1 m=1}
+C {lab_pin.sym} 3420 160 0 1 {name=l204 sig_type=std_logic lab=en}
+C {lab_pin.sym} 3380 190 0 0 {name=l205 sig_type=std_logic lab=vtune}
+C {lab_pin.sym} 3420 220 0 1 {name=l206 sig_type=std_logic lab=en}
 C {lab_pin.sym} 3420 190 0 1 {name=l207 sig_type=std_logic lab=gnd}
-T {holds vsd at 0 V in power-down} 3550 180 0 0 0.2 0.2 {}
-T {With vsd held low while off, the follower charges it within a nanosecond
-after enable. Left floating, vsd rests near vtune - Vth and can only fall
-through the 11 kOhm sink, which took 20 ns to settle the frequency.} 3400 300 0 0 0.2 0.2 {}
+T {gives back the running channel charge of MT} 3550 180 0 0 0.2 0.2 {}
+T {With enable low the sink opens and the keeper holds vsd about a Vth below
+vtune, so the channel of MT is nearly empty while the LO sleeps. Held at 0 V,
+vsd left the channel inverted, and each wake returned 0.17 pC to vtune. A wake
+still takes the running channel charge of MT, 40 to 80 fC. MC is inverted
+while en is low and returns about as much when en rises, since both follow the
+threshold of the same device. Its 5 um length keeps the coupling from en small
+at low vtune (vco_vtune_charge.md).} 3400 300 0 0 0.2 0.2 {}

@@ -23,3 +23,11 @@ from below, which is fast. R_G is now 2 kOhm, so the gate nodes settle in
 about 2 ns. The R_G loading of the tank is small because the 800 fF coupling
 capacitor sits between it and the tank. The same run at vtune 1.25 V, which
 failed to find its operating point before, now settles in 10.6 ns.
+
+## Later change
+
+The hold of vsd at 0 V inverted the whole channel of the follower in
+power-down, and each wake returned that charge to vtune. The hold-down and
+the drain switch were replaced by a keeper (vco_vtune_charge.md). The sink
+is now 1.2 kOhm instead of 11 kOhm, so vsd falls from its power-down level to
+its running level about 1.2 ns after enable.
