@@ -49,6 +49,7 @@ ikick_n 0 xlo.tank_n pwl(0 0 5p 2m 20p 2m 25p 0)
 * ngspice -b runs the control block before any .tran card and then the card
 * as well, so the one analysis is started from the control block
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vco_p) v(vco_n) v(div_p) v(div_n) v(divq_p) v(divq_n)

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lo24.measure import (MeasureError, crossings, cycles_per_period, divided_correctly,  # noqa: E402
-                          phase_against_deg, quadrature_error_deg, source_division, swing_pp)
+                          phase_against_deg, quadrature_skew_deg, source_division, swing_pp)
 from lo24.waves import WaveformError, read_wrdata  # noqa: E402
 
 MODULUS = 4
@@ -66,11 +66,11 @@ def judge(time, clock, divided):
 
 
 def quadrature(time, divided, quad, divides):
-    """Q against I, as distance from 90 degrees; a sample that does not divide has none."""
+    """Q against I, signed error from 90 degrees; a sample that does not divide has none."""
     if not divides:
         return float("nan")
     try:
-        return quadrature_error_deg(phase_against_deg(time, quad, divided, start=time[0] + SETTLE))
+        return quadrature_skew_deg(phase_against_deg(time, quad, divided, start=time[0] + SETTLE))
     except MeasureError:
         return float("nan")
 
@@ -91,14 +91,15 @@ def main():
     try:
         waves, time, clock, divided = load(folder)
         divides, swing, ratio = judge(time, clock, divided)
-        iq_error = quadrature(time, divided, waves.diff("v(divq_p)", "v(divq_n)"), divides)
+        iq_skew = quadrature(time, divided, waves.diff("v(divq_p)", "v(divq_n)"), divides)
     except WaveformError as error:
         fail(str(error))
     print(f"divides = {divides}")
     print(f"swing_mv = {swing * 1e3:.1f}")
     print(f"ratio = {ratio:.4f}")
     print(f"lock_ns = {lock_time(time, clock, divided) * 1e9:.3f}")
-    print(f"iq_error_deg = {iq_error:.3f}" if math.isfinite(iq_error) else "iq_error_deg = nan")
+    for name, value in (("iq_skew_deg", iq_skew), ("iq_error_deg", abs(iq_skew))):
+        print(f"{name} = {value:.3f}" if math.isfinite(value) else f"{name} = nan")
 
 
 if __name__ == "__main__":

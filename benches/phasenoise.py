@@ -30,6 +30,7 @@ TRANSIENT = """
 ikick_p xlo.tank_p 0 pwl(0 0 5p 2m 20p 2m 25p 0)
 ikick_n 0 xlo.tank_n pwl(0 0 5p 2m 20p 2m 25p 0)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5p 3n
@@ -46,6 +47,7 @@ itest xlo.tank_p xlo.tank_n dc 0 ac 1
 ehalf_p fm_half 0   {gate_p} {vsd} 0.5
 ehalf_n fm_mean fm_half {gate_n} {vsd} 0.5
 .control
+set num_threads=1
 noise v(xlo.tank_p, xlo.tank_n) itest lin 1 {f0} {f0}
 print inoise_spectrum
 noise v(fm_mean) vtune lin 1 {offset} {offset}

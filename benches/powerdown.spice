@@ -42,3 +42,12 @@ xload  vcclo   0 vco_p  vco_n  lo_input
 .tran 10p 20n
 .meas tran icc avg i(vcc) from=10n to=20n
 .meas tran idd_ua param='-icc*1e6'
+
+* The reference still flows in power-down, from a supply of its own
+.meas tran iref_avg avg i(vref) from=10n to=20n
+.meas tran iref_sleep_ua param='-iref_avg*1e6'
+.meas tran iref_sleep_uw param='-iref_avg*vdd*1e6'
+
+.control
+set num_threads=1
+.endc

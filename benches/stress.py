@@ -27,6 +27,7 @@ RUN = """
 .save {saves}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 1p {t_stop}

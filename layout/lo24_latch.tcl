@@ -390,7 +390,6 @@ namespace eval lo24 {
     variable x_on   -23.25
     variable x_off  -29.8
     variable x_edge 33.5
-    variable x_qout 32.0
 }
 
 proc lo24::stage {master slave clock quadrature} {
@@ -408,7 +407,6 @@ proc lo24::stage {master slave clock quadrature} {
     variable x_on
     variable x_off
     variable x_edge
-    variable x_qout
 
     # ----- latches
     mirror -1
@@ -534,15 +532,13 @@ proc lo24::stage {master slave clock quadrature} {
     hwire m4 $x_off [expr {-$x_edge}] 1.6
 
     # ----- master outputs
-    # A quadrature stage takes the master followers out to ports near the
-    # sides on Metal3, on the track that the dummy loads use otherwise.
+    # A quadrature stage takes its Q ports on the master followers' Metal2,
+    # the mirror image of the slave's I ports. A Metal3 run out to the sides
+    # put about 1.5 fF more on each Q net than on I, which delays Q by about
+    # half a degree at the divided frequency.
     if {$quadrature} {
-        foreach {side net} {-1 qout_n 1 qout_p} {
-            set xo [expr {$side * $x_qout}]
-            hwire m3 $xo [expr {$side * $follow}] $y_dum
-            via [expr {$side * $follow}] $y_dum 2 3
-            label_net $net m3 [expr {$xo - 0.5}] [expr {$y_dum - 0.15}] [expr {$xo + 0.5}] [expr {$y_dum + 0.15}] 1
-        }
+        label_net qout_p m2 [expr {$follow - 0.2}] 8.5 [expr {$follow + 0.2}] 9.0 1
+        label_net qout_n m2 [expr {-$follow - 0.2}] 8.5 [expr {-$follow + 0.2}] 9.0 1
     } else {
         set size [dict get $clock cd]
         foreach side {-1 1} {
@@ -562,8 +558,10 @@ proc lo24::stage {master slave clock quadrature} {
     label_net mq_n m3 [expr {-$pair - 0.15}] 5.0 [expr {-$pair + 0.15}] 6.0
     label_net sq_p m3 [expr {$pair - 0.15}] -6.0 [expr {$pair + 0.15}] -5.0
     label_net sq_n m3 [expr {-$pair - 0.15}] -6.0 [expr {-$pair + 0.15}] -5.0
-    label_net mout_p m2 [expr {$follow - 0.2}] 8.5 [expr {$follow + 0.2}] 9.0
-    label_net mout_n m2 [expr {-$follow - 0.2}] 8.5 [expr {-$follow + 0.2}] 9.0
+    if {!$quadrature} {
+        label_net mout_p m2 [expr {$follow - 0.2}] 8.5 [expr {$follow + 0.2}] 9.0
+        label_net mout_n m2 [expr {-$follow - 0.2}] 8.5 [expr {-$follow + 0.2}] 9.0
+    }
     label_net out_p m2 [expr {$follow - 0.2}] -9.0 [expr {$follow + 0.2}] -8.5 1
     label_net out_n m2 [expr {-$follow - 0.2}] -9.0 [expr {-$follow + 0.2}] -8.5 1
     label_net xmaster_tail m2 -0.2 22.5 0.2 23.0

@@ -237,15 +237,24 @@ def phase_against_deg(time, value, reference, start=None, stop=None):
     return float(np.degrees(np.angle(mean)) % 360.0)
 
 
+def quadrature_skew_deg(phase):
+    """Signed error of the phase of Q against I from 90 degrees, Q leading.
+
+    Positive when Q leads by more than 90 degrees, negative when by less.
+    A Q output of the wrong sign, near 270 degrees, reads about 180 degrees.
+    """
+    if not np.isfinite(phase):
+        raise MeasureError(f"phase {phase} is not finite")
+    return float((phase - 90.0 + 180.0) % 360.0 - 180.0)
+
+
 def quadrature_error_deg(phase):
     """Distance of the phase of Q against I from 90 degrees, Q leading.
 
     A Q output of the wrong sign, near 270 degrees, reads about 180 degrees
     of error, so a swapped pair cannot pass as quadrature.
     """
-    if not np.isfinite(phase):
-        raise MeasureError(f"phase {phase} is not finite")
-    return float(abs((phase - 90.0 + 180.0) % 360.0 - 180.0))
+    return abs(quadrature_skew_deg(phase))
 
 
 # ==============================================================================

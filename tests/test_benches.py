@@ -128,17 +128,19 @@ def test_chain_post_fails_without_waveform(tmp_path):
 
 TUNE_VECTORS = ["time", "v(tank_p)", "v(tank_n)", "v(vco_p)", "v(vco_n)", "v(xvco.gate_p)", "v(xvco.gate_n)",
                 "v(xvco.vsd)", "@q.xbuffer.xqf_p.qnpn13g2[ie]", "@q.xbuffer.xqf_n.qnpn13g2[ie]",
+                "@q.xbuffer.xqfd_p.qnpn13g2[ie]", "@q.xbuffer.xqfd_n.qnpn13g2[ie]",
                 "v(xvco.tail)", "v(vbt)", "v(xvco.base_p)", "v(xvco.base_n)"]
 
 
-def write_tune_point(path, hertz, amplitude=0.3, tail=1.0, base=2.2):
+def write_tune_point(path, hertz, amplitude=0.3, tail=1.0, base=2.2, clock_low=1.5e-3):
     """One range end: tail and base set the tail Vcb (tail - 0.9 V) and the core Vbc."""
     time = np.arange(0, 2e-9, STEP)
     wave = amplitude * np.sin(2 * np.pi * hertz * time)
     current = -3e-3 * (1 + 0.5 * np.sin(2 * np.pi * hertz * time))
+    clock = -(clock_low + 1e-3 * (1 + np.sin(2 * np.pi * hertz * time)))
     write(path, TUNE_VECTORS, [time, 2.5 + wave, 2.5 - wave, 1.6 + wave, 1.6 - wave, 0.8 + wave / 2, 0.8 - wave / 2,
-                               np.full_like(time, 0.4), current, current, tail + wave / 4, np.full_like(time, 0.9),
-                               base - wave / 2, base + wave / 2])
+                               np.full_like(time, 0.4), current, current, clock, clock, tail + wave / 4,
+                               np.full_like(time, 0.9), base - wave / 2, base + wave / 2])
 
 
 def run_tune(folder):
@@ -184,6 +186,17 @@ def test_tune_post_headroom_takes_the_worst_end(tmp_path, worst):
     assert float(figures["core_vbc_max_v"]) == pytest.approx(0.35, abs=5e-3)
 
 
+# The pin pair bottoms out at 1.5 mA, so a div1 follower at 0.2 mA is the figure
+def test_tune_post_buffer_current_takes_the_div1_pair(tmp_path):
+    points = {(0, "0.5"): 22.4e9, (0, "2.0"): 24.3e9, (1, "0.5"): 23.5e9, (1, "2.0"): 25.7e9}
+    for (band, tune), hertz in points.items():
+        write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", hertz,
+                         clock_low=0.2e-3 if (band, tune) == (1, "2.0") else 1.5e-3)
+    done, figures = run_tune(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["buffer_imin_ma"]) == pytest.approx(0.2, abs=0.01)
+
+
 def test_tune_post_fails_on_missing_point(tmp_path):
     for band, tune in ((0, "0.5"), (0, "2.0"), (1, "0.5")):
         write_tune_point(tmp_path / f"tune_b{band}_v{tune}.txt", 24e9)
@@ -203,19 +216,36 @@ def test_tune_post_fails_on_dead_tank(tmp_path):
 # startup
 # ==============================================================================
 
-STARTUP_VECTORS = ["time", "v(xlo.tank_p)", "v(xlo.tank_n)", "v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)"]
+STARTUP_VECTORS = ["time", "v(xlo.tank_p)", "v(xlo.tank_n)", "v(vco_p)", "v(vco_n)", "v(div_p)", "v(div_n)",
+                   "v(vt)", "v(xfilter.zero)", "i(vcc)"]
 STARTUP_STEP = 2e-12
 
 
-def write_wake(path, length, divided_hz, modulus=4, sign=1.0):
+def held_node(time, pin_mv=0.0, zero_mv=0.0):
+    """Pin and zero of the loop filter at 1.25 V, kicked at enable and settled by 10 ns, with 48 GHz ripple."""
+    settled = 1 - np.exp(-np.clip(time - 0.3e-9, 0, None) / 2e-9)
+    ripple = 0.5e-3 * np.sin(2 * np.pi * 48e9 * time) * (time > 0.3e-9)
+    pin = 1.25 + 1e-3 * pin_mv * settled + 5e-3 * np.exp(-np.clip(time - 0.3e-9, 0, None) / 1e-9) * (time > 0.3e-9)
+    return pin + ripple, 1.25 + 1e-3 * zero_mv * settled
+
+
+def supply_current(time, peak_ma=55.0, running_ma=35.5):
+    """Supply current of a wake at 0.3 ns: a 1 ns inrush pulse on top of the running current."""
+    awake = time > 0.3e-9
+    pulse = (peak_ma - running_ma) * np.exp(-((time - 1.0e-9) / 0.3e-9) ** 2)
+    return -1e-3 * (running_ma * awake + pulse * awake)
+
+
+def write_wake(path, length, divided_hz, modulus=4, sign=1.0, pin_mv=0.0, zero_mv=0.0, peak_ma=55.0):
     """A wake-up from enable at 0.3 ns, with the divided frequency given as a function of time."""
     time = np.arange(0, length, STARTUP_STEP)
     phase = 2 * np.pi * np.cumsum(divided_hz(time)) * STARTUP_STEP
     grown = np.clip((time - 0.3e-9) / 2e-9, 0.003, 1.0) * (time > 0.3e-9)
     tank = sign * 0.6 * grown * np.sin(modulus * phase)
     divided = 0.6 * np.clip((time - 1e-9) / 1e-9, 0, 1) * np.sin(phase - 0.5)
+    pin, zero = held_node(time, pin_mv, zero_mv)
     write(path, STARTUP_VECTORS, [time, 2.5 + tank / 2, 2.5 - tank / 2, 1.6 + tank, 1.6 - tank,
-                                  2.0 + divided / 2, 2.0 - divided / 2])
+                                  2.0 + divided / 2, 2.0 - divided / 2, pin, zero, supply_current(time, peak_ma)])
 
 
 def run_startup(folder):
@@ -228,6 +258,27 @@ def settling(time):
     # 1% low at enable, decaying with 2 ns, so the mean over 8 cycles is within
     # 0.1% from 4.0 ns after enable
     return 6e9 * (1 - 0.01 * np.exp(-np.clip(time - 0.3e-9, 0, None) / 2e-9))
+
+
+@pytest.mark.parametrize("peak_ma", [55.0, 110.0])
+def test_startup_post_supply_current(tmp_path, peak_ma):
+    write_wake(tmp_path / "plus.txt", 42e-9, settling, peak_ma=peak_ma)
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
+    done, figures = run_startup(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["inrush_ma"]) == pytest.approx(peak_ma, rel=0.01)
+    assert float(figures["running_ma"]) == pytest.approx(35.5, rel=0.01)
+
+
+def test_startup_post_fails_without_supply_current(tmp_path):
+    write_wake(tmp_path / "plus.txt", 42e-9, settling)
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
+    lines = (tmp_path / "plus.txt").read_text().splitlines()
+    (tmp_path / "plus.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    done, figures = run_startup(tmp_path)
+    assert done.returncode != 0
+    assert "i(vcc)" in done.stderr
+    assert "inrush_ma" not in figures
 
 
 def test_startup_post_settles_against_its_own_end(tmp_path):
@@ -287,12 +338,62 @@ def test_startup_post_fails_on_a_dead_wake_up(tmp_path):
     write_wake(tmp_path / "plus.txt", 42e-9, settling)
     write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
     lines = (tmp_path / "plus.txt").read_text().splitlines()
-    flat = [lines[0]] + [" ".join(line.split()[:1] + ["2.5", "2.5", "1.6", "1.6", "2.0", "2.0"]) for line in lines[1:]]
+    flat = [lines[0]] + [" ".join(line.split()[:1] + ["2.5", "2.5", "1.6", "1.6", "2.0", "2.0", "1.25", "1.25", "-0.0355"])
+                         for line in lines[1:]]
     (tmp_path / "plus.txt").write_text("\n".join(flat) + "\n")
     done, figures = run_startup(tmp_path)
     assert done.returncode != 0
     assert "no settled oscillation" in done.stderr
     assert "settle_ns" not in figures
+
+
+def test_startup_post_reads_the_held_node(tmp_path):
+    # 1 mV on the pin and 3 mV on the zero store 2 pF x 1 mV + 20 pF x 3 mV =
+    # 62 fC; swapped capacitors would read 26 fC and the pin alone 22 fC
+    write_wake(tmp_path / "plus.txt", 42e-9, settling, pin_mv=1.0, zero_mv=3.0)
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
+    done, figures = run_startup(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["vtune_shift_mv"]) == pytest.approx(1.0, abs=0.01)
+    assert float(figures["vtune_shift_abs_mv"]) == pytest.approx(1.0, abs=0.01)
+    assert float(figures["wake_charge_fc"]) == pytest.approx(62.0, abs=0.5)
+
+
+def test_startup_post_keeps_the_sign_of_the_shift(tmp_path):
+    write_wake(tmp_path / "plus.txt", 42e-9, settling, pin_mv=-2.0, zero_mv=-2.0)
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
+    done, figures = run_startup(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["vtune_shift_mv"]) == pytest.approx(-2.0, abs=0.01)
+    assert float(figures["vtune_shift_abs_mv"]) == pytest.approx(2.0, abs=0.01)
+    assert float(figures["wake_charge_fc"]) == pytest.approx(-44.0, abs=0.5)
+
+
+def test_startup_post_fails_without_the_held_node(tmp_path):
+    write_wake(tmp_path / "plus.txt", 42e-9, settling)
+    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
+    lines = (tmp_path / "plus.txt").read_text().splitlines()
+    (tmp_path / "plus.txt").write_text("\n".join(" ".join(line.split()[:-2]) for line in lines) + "\n")
+    done, figures = run_startup(tmp_path)
+    assert done.returncode != 0
+    assert "v(vt)" in done.stderr
+    assert "vtune_shift_mv" not in figures
+
+
+def test_startup_post_reads_the_loop_filter_deck():
+    assert load("startup_post").filter_capacitors() == pytest.approx((2e-12, 20e-12))
+
+
+@pytest.mark.parametrize("text", ["", "cpin pin gnd 2p\n", "cpin pin gnd 2p\nczero zero gnd twenty\n",
+                                  "cpin pin gnd 2p\nczero zero gnd\n", "cpin pin gnd 0\nczero zero gnd 20p\n"])
+def test_startup_post_refuses_a_bad_loop_filter_deck(tmp_path, text):
+    deck = tmp_path / "loop_filter.spice"
+    deck.write_text(text)
+    post = load("startup_post")
+    with pytest.raises(post.measure.MeasureError):
+        post.filter_capacitors(deck)
+    with pytest.raises(post.measure.MeasureError):
+        post.filter_capacitors(tmp_path / "missing.spice")
 
 
 # ==============================================================================
@@ -312,15 +413,18 @@ def mc_figures(folder):
     return dict(line.split(" = ") for line in done.stdout.splitlines())
 
 
-@pytest.mark.parametrize("shift, error", [(90.0, 0.0), (87.5, 2.5), (93.0, 3.0), (-90.0, 180.0)])
-def test_divider_post_quadrature_error(tmp_path, shift, error):
+@pytest.mark.parametrize("shift, skew", [(90.0, 0.0), (87.5, -2.5), (93.0, 3.0), (-90.0, 180.0)])
+def test_divider_post_quadrature_error(tmp_path, shift, skew):
     write_sample(tmp_path, shift)
     figures = mc_figures(tmp_path)
     assert figures["divides"] == "1"
-    assert float(figures["iq_error_deg"]) == pytest.approx(error, abs=0.2)
+    assert abs(float(figures["iq_skew_deg"])) == pytest.approx(abs(skew), abs=0.2)
+    if abs(skew) < 90:
+        assert float(figures["iq_skew_deg"]) == pytest.approx(skew, abs=0.2)
+    assert float(figures["iq_error_deg"]) == pytest.approx(abs(skew), abs=0.2)
 
 
 def test_divider_post_has_no_quadrature_without_division(tmp_path):
     write_sample(tmp_path, 90.0, divided_hz=12.3e9)
     figures = mc_figures(tmp_path)
-    assert figures["divides"] == "0" and figures["iq_error_deg"] == "nan"
+    assert figures["divides"] == "0" and figures["iq_error_deg"] == "nan" and figures["iq_skew_deg"] == "nan"

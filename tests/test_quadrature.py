@@ -65,6 +65,17 @@ def test_quadrature_error(phase, error):
     assert measure.quadrature_error_deg(phase) == pytest.approx(error)
 
 
+@pytest.mark.parametrize("phase, skew", [(90.0, 0.0), (87.0, -3.0), (93.0, 3.0), (92.0, 2.0), (88.0, -2.0),
+                                         (0.0, -90.0), (179.0, 89.0), (450.0, 0.0), (-272.0, -2.0)])
+def test_quadrature_skew_has_its_sign(phase, skew):
+    assert measure.quadrature_skew_deg(phase) == pytest.approx(skew)
+
+
+def test_quadrature_skew_of_nan_fails():
+    with pytest.raises(MeasureError):
+        measure.quadrature_skew_deg(float("nan"))
+
+
 def test_other_frequency_fails():
     time, i, _ = pair(90.0)
     q = 0.35 * np.sin(2 * np.pi * 2 * HERTZ * time)
