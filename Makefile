@@ -141,10 +141,12 @@ test:
 typical: netlist layout
 	$(PYTHON) scripts/typical.py
 
+# bash's time counts the ngspice runs of each configuration as its children
 signoff: netlist layout
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || exit 1; \
+	    TIMEFORMAT="signoff: $$config took %0R s of wall time and %0U s user + %0S s system CPU"; \
+	    time signoff run $$config || exit 1; \
 	done
 
 pending:

@@ -4,11 +4,11 @@
 
 source [file join [file dirname [info script]] lo24_latch.tcl]
 
-# Latch sizes as in lo24_latch1 (R_C 100 Ohm, R_T 181 Ohm, 1.31 kOhm sinks)
+# Latch sizes as in lo24_latch1 (R_C 100 Ohm, R_T 181 Ohm, 1.80 kOhm sinks)
 set latch [dict create \
     rc_w      2   rc_l     0.5  \
     rt_w      2   rt_l     1.13 \
-    sink_w    1   sink_l   4.8  \
+    sink_w    1   sink_l   6.7  \
     tail_nf   8   tail_w   10   \
     sinksw_nf 2   sinksw_w 5]
 

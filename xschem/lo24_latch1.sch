@@ -72,17 +72,17 @@ C {lab_pin.sym} 1360 -230 0 1 {name=l35 lab=vcc}
 C {lab_pin.sym} 1320 -200 0 0 {name=l36 lab=q_p}
 C {lab_pin.sym} 1360 -170 0 1 {name=l37 lab=out_p}
 C {lab_pin.sym} 1360 -200 0 1 {name=l38 lab=gnd}
-T {followers 1 mA} 1400 -220 0 0 0.2 0.2 {}
+T {followers 0.75 mA, enough for the div2 clock input alone} 1400 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 -200 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1620 -230 0 1 {name=l39 lab=vcc}
 C {lab_pin.sym} 1580 -200 0 0 {name=l40 lab=q_n}
 C {lab_pin.sym} 1620 -170 0 1 {name=l41 lab=out_n}
 C {lab_pin.sym} 1620 -200 0 1 {name=l42 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1340 200 0 0 {name=R4 w=1u l=4.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1340 200 0 0 {name=R4 w=1u l=6.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1340 170 0 1 {name=l43 lab=out_p}
 C {lab_pin.sym} 1340 230 0 1 {name=l44 lab=sink_p}
-T {1.31 kOhm sink} 1400 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=R5 w=1u l=4.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {1.80 kOhm sink} 1400 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 200 0 0 {name=R5 w=1u l=6.7u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 170 0 1 {name=l45 lab=out_n}
 C {lab_pin.sym} 1600 230 0 1 {name=l46 lab=sink_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 400 0 0 {name=M2 l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}

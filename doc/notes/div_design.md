@@ -58,12 +58,17 @@ resistance.
 | R_T (rppd) | 181 Ohm, w 2 um, l 1.13 um | 359 Ohm, w 1 um, l 1.12 um |
 | tail switch (sg13_hv_nmos) | 80 um / 0.45 um, 21 Ohm | 40 um / 0.45 um, 41 Ohm |
 | R_T with switch | 202 Ohm | 400 Ohm |
-| follower sink (rppd) | 1.31 kOhm, w 1 um, l 4.8 um | 2.71 kOhm, w 1 um, l 10.2 um |
+| follower sink (rppd) | 1.80 kOhm, w 1 um, l 6.7 um | 2.71 kOhm, w 1 um, l 10.2 um |
 | sink switch (sg13_hv_nmos) | 10 um / 0.45 um | 5 um / 0.45 um |
 | clock coupling (cap_cmim) | 218 fF, 12 x 12 um | 97 fF, 8 x 8 um |
 | clock bias (rppd) | 2 kOhm, w 1 um, l 7.5 um | 2 kOhm, w 1 um, l 7.5 um |
 | master load | dummy cap_cmim, 20 fF, as the div2 input | Q driver input (qout_p, qout_n) |
 | bias pass switch (sg13_hv_pmos) | 40 um / 0.45 um, 4 fingers | 40 um / 0.45 um, 4 fingers |
+
+The div1 followers were first sized for 1 mA on 1.31 kOhm sinks (l 4.8 um),
+which section 5 reports. They drive only the clock input of div2 or its
+dummy, and the sinks were lengthened to 6.7 um (about 0.76 mA at tt) to bring
+the LO under its power target (power_budget.md).
 
 ## 4 Replica bias
 
