@@ -135,7 +135,7 @@ wrdata wake.txt v(vco_p) v(vco_n) v(div_p) v(div_n) v(iref) i(vcc) v(vt) v(xfilt
 .end
 """
 
-MODEL_HEAD = """* the model at the tuning points
+MODEL_HEAD = """* {title}
 .control
 pre_osdi {osdi}
 set num_threads=1
@@ -151,21 +151,8 @@ set wr_vecnames
 """
 
 
-# The model's own wake-up, with its pin read in sleep first
-MODEL_WAKE = """* the model's vtune pin over a wake-up
-.control
-pre_osdi {osdi}
-set num_threads=1
-.endc
-.include {card}
-.include {root}/benches/loop_filter.spice
-
-{sources}nlo     vcc 0 vt band enable iref vco_p vco_n div_p div_n divq_p divq_n lo24_model
-
-.control
-set wr_singlescale
-set wr_vecnames
-alterparam band_bit = 0
+# The model's own wake-up after MODEL_HEAD, with its pin read in sleep first
+MODEL_WAKE = """alterparam band_bit = 0
 alterparam tune_v = {vtune}
 reset
 save v(vt) v(xfilter.zero)
@@ -436,15 +423,16 @@ def model_runs(conditions, card, wake):
     settle = wake["t_start"] + 4 * wake["t_rise"] + max(16 * wake["t_wake"], 1.0)
     stop = (settle + 1.0) * 1e-9
     sources = SOURCES.format(vdd=conditions.vdd, enable=conditions.vdd)
-    text = MODEL_HEAD.format(osdi=osdi, card=card, root=ROOT, sources=sources)
+    text = MODEL_HEAD.format(title="the model at the tuning points", osdi=osdi, card=card, root=ROOT, sources=sources)
     text += PIN.format(band=0, vtune=V_WAKE, hertz=PIN_HZ, name="model_pin_run.txt")
     for band in BANDS:
         for vtune in TUNE:
             text += POINT.format(band=band, vtune=vtune, step="1p", stop=stop, name="model_" + point_name(band, vtune))
     enable = f"pwl(0 0 {T_ENABLE} 0 {T_ENABLE + 50e-12} {conditions.vdd})"
     sources = SOURCES.format(vdd=conditions.vdd, enable=enable)
-    waking = MODEL_WAKE.format(osdi=osdi, card=card, root=ROOT, sources=sources, vtune=V_WAKE, hertz=PIN_HZ,
-                               stop=WAKE_STOP)
+    waking = (MODEL_HEAD.format(title="the model's vtune pin over a wake-up", osdi=osdi, card=card, root=ROOT,
+                                sources=sources)
+              + MODEL_WAKE.format(vtune=V_WAKE, hertz=PIN_HZ, stop=WAKE_STOP))
     run_ngspice_all(folder, {"model": text + ".endc\n.end\n", "model_wake": waking})
     return {(band, vtune): point_frequency(folder / ("model_" + point_name(band, vtune)))
             for band in BANDS for vtune in TUNE}

@@ -346,3 +346,151 @@ enabled time average and the power-down operating point, with both printed.
    * - divider clock pairs
      - the replica feed to the clock bases is cut and the bias node is
        pulled to vcc, so the clock bases rise with the rest of the stack
+
+3 Rated interfaces
+==================
+
+The landed design was benched a fourth time against the circuits that the
+radar chip puts on its ports, with cases that the sign-off did not run (IR
+rows). The plan for that work was then reviewed by hand calculation from the
+kit's cards and the landed netlists, with nothing simulated (PR rows). The
+table keeps both in the form of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IR1
+     - The benches loaded vco_p and vco_n with div1 and 20 fF only. With
+       25 fF more a side the buffer follower fell to 0.22 mA at slow_cold
+       (iref 110 uA, band 1, vtune 2.0 V), and with 50 fF it cut off and
+       pulled the tank by 0.61%.
+     - serious
+     - Every bench that reaches the pins loads them with the LO input of
+       the transmit and receive chain (benches/lo_input.spice). The buffer
+       has a pin pair and a div1 pair, each sink sized from its own load
+       (doc/notes/buffer_two_pairs.md).
+     - tune (own row buffer_current, all four followers, iref 90 and
+       110 uA, -20 and 85 C); lo24_buffer configuration
+       (buffer_follower_current with the rated load)
+   * - IR2
+     - The power row ran at mid-range only, and the LO drew 91.4 mW at
+       vtune 2.0 V against 90.2 mW at 1.25 V.
+     - minor
+     - Power is printed at every chain point and held in an own row over
+       the tuning range. The drivers run at 2 mA each.
+     - chain (own row power_tuning at tt, both bands, vtune 0.5, 1.25 and
+       2.0 V)
+   * - IR3
+     - In power-down the vtune follower's channel was fully inverted under
+       vtune. Each wake gave 0.17 pC back to the pin, 17 mV on 10 pF and
+       20.6 MHz at tt, band 0, vtune 1.25 V. The benches drove vtune from an
+       ideal source through 1 kOhm, which hid it.
+     - serious
+     - Every whole-LO bench and tune drive vtune through the PLL loop
+       filter (benches/loop_filter.spice). A keeper holds the follower's
+       source a subthreshold Vth below vtune in power-down, and an hv MOS
+       capacitor returns the running channel charge at each wake
+       (doc/notes/vco_vtune_charge.md).
+     - startup (own row wake_tune_shift, every corner, both bands, vtune
+       0.5, 1.25 and 2.0 V)
+   * - IR4
+     - With the bands inverted (band 0 at 24.40 to 25.80 GHz, band 1 at
+       22.40 to 24.30 GHz) the overlap was taken as the top of band 0 less
+       the bottom of band 1, and the coverage from the union of the four
+       ends, so a 100 MHz hole inside the specified band passed all three
+       coverage rows.
+     - moderate
+     - One measurement (lo24/tuning.py) gives coverage and overlap for the
+       tune bench and the model, and refuses a band 0 that is not the lower
+       range.
+     - tests/test_tuning.py and tests/test_benches.py (inverted bands with
+       a hole)
+   * - IR5
+     - iq_phase_mismatch held every one of 30 samples within 3 degrees, and
+       the worst of the CI draw was 2.959 degrees. Another draw gave a
+       signed mean of about -0.6 degrees and a sigma of 0.65 to 0.92
+       degrees, so about one draw in three would fail.
+     - moderate
+     - The row judges the signed error's mean and three sigma. The Q ports
+       of div2 are now the mirror image of the I ports, which took the
+       nominal error from -0.66 to -0.15 degrees at slow_cold. The spread
+       is not reduced: the row reads -6.06 to +6.34 degrees at slow_cold in
+       the CI run of 3ed16d1 and stands in signoff/pending after three
+       recorded attempts (doc/notes/iq_mismatch.md).
+     - mc_divider (own row iq_phase_mismatch, statistic 3sigma, 30 samples
+       at every corner)
+   * - IR6
+     - The datasheet said that frequency falls with temperature, while
+       every tune run shows it rising, and it gave neither the supply
+       inrush at enable nor the reference current in sleep.
+     - minor
+     - The datasheet is corrected and states both, each with its run.
+     - startup (inrush_ma); powerdown (iref_sleep_ua)
+   * - IR7
+     - The whole-LO benches simulated the drawn buffer and driver as
+       schematics, since their finger-by-finger extraction slowed every run
+       2.4 to 2.6 times.
+     - minor
+     - Every whole-LO bench simulates all four drawn blocks through their
+       merged extraction (lo24/extraction.py).
+     - tests/test_extraction.py; every bench of signoff/lo24.toml
+   * - IR8
+     - CI took 1810 s on 8 cores, past its 30 minutes, and the sign-off of
+       signoff/lo24.toml used 343 CPU minutes, so CI would not finish on 2
+       cores.
+     - serious
+     - Every deck runs ngspice on one thread. Decks without
+       ``set num_threads=1`` ran two OpenMP threads and used about 2.4
+       times the CPU for the same result. With the rated loads, the merged
+       extractions and the new rows, CI on 3ed16d1 still took 2346 s and
+       269 CPU minutes, so the finding stays open (doc/notes/ci_time.md).
+     - .ci/run prints wall and CPU time; signoff/pending (ci_time)
+   * - PR1
+     - Deep sleep at fast_hot and 2.75 V: with iref off, vbn falls to about
+       0.53 V and the tails, sinks and driver tails hold about 2.0 V Vce.
+     - serious
+     - Planned for the deep-sleep state: a keeper from vcc holds vbn and vg.
+     - not covered yet, since the deep-sleep state is not built
+   * - PR2
+     - A pin follower pair at 2.5 mA a side is cut off by 0.2 to 1.5 mA
+       each cycle with 44 to 64 fF of pin load.
+     - serious
+     - Each pair's sink is sized from its own load: 4.8 mA for the pin pair
+       and 1.9 mA for the div1 pair at tt.
+     - tune (buffer_current); lo24_buffer configuration
+   * - PR3
+     - Power: the repaired buffer and halved drivers still leave more than
+       92 mW, and halved drivers leave about 327 mV at fast_hot.
+     - moderate
+     - Drivers at 2 mA (497 mV at fast_hot on the extracted driver), div1
+       followers at 0.75 mA, and an own row of 92 mW over the tuning range,
+       met with 90.95 mW at worst (doc/notes/power_budget.md).
+     - chain (power_tuning, divided_swing, quadrature_swing)
+   * - PR4
+     - CPU: the added benches and merged extractions take the sign-off to
+       281 to 347 CPU minutes against 180.
+     - serious
+     - Decks on one thread, and a run table from measured CPU seconds in
+       doc/notes/ci_time.md. The whole CI used 269 CPU minutes on 3ed16d1,
+       so the budget is not met yet.
+     - .ci/run prints the CPU time; README; signoff/pending (ci_time)
+   * - PR5
+     - signoff accepts the project's own extraction with a schematic match
+       and half of Magic's capacitance, so 4 fF lost on a tank node would
+       pass.
+     - moderate
+     - The merge step is product code with tests: every capacitor line is
+       unchanged, and each merged instance carries its fingers' sums.
+     - tests/test_extraction.py
+   * - PR6
+     - 2 mV of vtune kick was given as 3 MHz at 1.5 GHz/V, but the cards
+       peak at 2.3 to 3.1 GHz/V, so it is up to 6 MHz.
+     - minor
+     - Corrected in the plan; the own row holds 2 mV.
+     - startup (wake_tune_shift)

@@ -67,6 +67,7 @@ class Figure:
     text: str
     unit: str
     netlist: str
+    statistic: str = ""
 
 
 @dataclass
@@ -137,11 +138,12 @@ def limit_text(spec):
 # ==============================================================================
 
 WHERE = re.compile(r"^(?P<corner>\w+)(?P<conditions>(?: [\w.]+=[^\s,]+)*)"
-                   r"(?:, mean of (?P<samples>\d+) samples| sample (?P<sample>\d+))?$")
+                   r"(?:, (?P<statistic>mean|sigma/mean|3sigma|sigma) of (?P<samples>\d+) samples"
+                   r"| sample (?P<sample>\d+))?$")
 
 
 def parse_where(where, corners):
-    """Corner, conditions and sample count of a values.csv place."""
+    """Corner, conditions, sample count and statistic of a values.csv place."""
     found = WHERE.match(where.strip())
     if not found or found["corner"] not in corners:
         raise DatasheetError(f"place {where!r} is not a known corner with conditions")
@@ -154,7 +156,7 @@ def parse_where(where, corners):
             conditions[key] = float(text)
         except ValueError:
             conditions[key] = text
-    return found["corner"], conditions, raw, int(found["samples"] or 0)
+    return found["corner"], conditions, raw, int(found["samples"] or 0), found["statistic"] or ""
 
 
 def read_values(path, corners):
@@ -182,10 +184,10 @@ def read_values(path, corners):
         if netlist not in ("schematic", "extracted"):
             raise DatasheetError(f"{path}: line {number}: netlist {netlist[:40]!r} is neither schematic nor extracted")
         try:
-            corner, conditions, raw, samples = parse_where(where, corners)
+            corner, conditions, raw, samples, statistic = parse_where(where, corners)
         except DatasheetError as error:
             raise DatasheetError(f"{path}: line {number}: {error}") from None
-        figures.append(Figure(row, where, corner, conditions, raw, samples, value, text, unit, netlist))
+        figures.append(Figure(row, where, corner, conditions, raw, samples, value, text, unit, netlist, statistic))
     return figures
 
 
@@ -279,7 +281,7 @@ CONDITION_WORDS = {"band": "band {}", "vtune": "vtune {} V", "temp": "{} C", "vd
 def condition_text(figure):
     words = [figure.corner] + [CONDITION_WORDS.get(key, key + " {}").format(text) for key, text in figure.raw.items()]
     if figure.samples:
-        words.append(f"mean of {figure.samples} samples")
+        words.append(f"{figure.statistic or 'mean'} of {figure.samples} samples")
     return ", ".join(words)
 
 
@@ -410,7 +412,8 @@ CARD_ROWS = [("l_tank", "pH", 1e12), ("c_min_0", "fF", 1e15), ("c_var_0", "fF", 
              ("v_width_0", "V", 1), ("c_min_1", "fF", 1e15), ("c_var_1", "fF", 1e15), ("v_mid_1", "V", 1),
              ("v_width_1", "V", 1), ("t_start", "ns", 1), ("t_rise", "ns", 1), ("df_wake", "ppm", 1e6),
              ("t_wake", "ns", 1), ("vco_cm", "V", 1), ("vco_pp", "V", 1), ("div_cm", "V", 1), ("div_pp", "V", 1),
-             ("i_run", "mA", 1e3), ("i_sleep", "nA", 1e9), ("r_iref", "kOhm", 1e-3)]
+             ("i_run", "mA", 1e3), ("i_sleep", "nA", 1e9), ("r_iref", "kOhm", 1e-3), ("c_pin_run", "fF", 1e15),
+             ("c_pin_sleep", "fF", 1e15), ("q_wake", "fC", 1e15), ("v_wake", "V", 1)]
 
 
 def read_card(path):

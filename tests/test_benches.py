@@ -270,17 +270,6 @@ def test_startup_post_supply_current(tmp_path, peak_ma):
     assert float(figures["running_ma"]) == pytest.approx(35.5, rel=0.01)
 
 
-def test_startup_post_fails_without_supply_current(tmp_path):
-    write_wake(tmp_path / "plus.txt", 42e-9, settling)
-    write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
-    lines = (tmp_path / "plus.txt").read_text().splitlines()
-    (tmp_path / "plus.txt").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
-    done, figures = run_startup(tmp_path)
-    assert done.returncode != 0
-    assert "i(vcc)" in done.stderr
-    assert "inrush_ma" not in figures
-
-
 def test_startup_post_settles_against_its_own_end(tmp_path):
     write_wake(tmp_path / "plus.txt", 42e-9, settling)
     write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
@@ -369,15 +358,18 @@ def test_startup_post_keeps_the_sign_of_the_shift(tmp_path):
     assert float(figures["wake_charge_fc"]) == pytest.approx(-44.0, abs=0.5)
 
 
-def test_startup_post_fails_without_the_held_node(tmp_path):
+@pytest.mark.parametrize("vector, figure", [("v(vt)", "vtune_shift_mv"), ("v(xfilter.zero)", "wake_charge_fc"),
+                                            ("i(vcc)", "inrush_ma")])
+def test_startup_post_fails_without_a_vector(tmp_path, vector, figure):
     write_wake(tmp_path / "plus.txt", 42e-9, settling)
     write_wake(tmp_path / "minus.txt", 9e-9, settling, sign=-1.0)
-    lines = (tmp_path / "plus.txt").read_text().splitlines()
-    (tmp_path / "plus.txt").write_text("\n".join(" ".join(line.split()[:-2]) for line in lines) + "\n")
+    rows = [line.split() for line in (tmp_path / "plus.txt").read_text().splitlines()]
+    column = rows[0].index(vector)
+    (tmp_path / "plus.txt").write_text("\n".join(" ".join(row[:column] + row[column + 1:]) for row in rows) + "\n")
     done, figures = run_startup(tmp_path)
     assert done.returncode != 0
-    assert "v(vt)" in done.stderr
-    assert "vtune_shift_mv" not in figures
+    assert vector in done.stderr
+    assert figure not in figures
 
 
 def test_startup_post_reads_the_loop_filter_deck():

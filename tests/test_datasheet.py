@@ -80,6 +80,10 @@ CARD = """* lo24 model card
 + i_run      = 0.036
 + i_sleep    = 1.5e-09
 + r_iref     = 12893
++ c_pin_run  = 1.52e-13
++ c_pin_sleep = 1.569e-13
++ q_wake     = -3.16e-15
++ v_wake     = 1.25
 + )
 """
 
@@ -264,7 +268,7 @@ def figures(rows):
 
 
 def _place(where):
-    corner, conditions, raw, samples = datasheet.parse_where(where, CORNERS)
+    corner, conditions, raw, samples, _ = datasheet.parse_where(where, CORNERS)
     return corner, conditions, raw, samples
 
 
@@ -302,15 +306,22 @@ def test_minimum_and_maximum_over_corners(order, tmp_path):
 # ==============================================================================
 
 def test_place_of_one_sample():
-    corner, conditions, raw, samples = datasheet.parse_where("slow_cold temp=-20 vdd=2.25 sample 3", CORNERS)
+    corner, conditions, raw, samples, statistic = datasheet.parse_where("slow_cold temp=-20 vdd=2.25 sample 3",
+                                                                         CORNERS)
     assert corner == "slow_cold" and conditions["vdd"] == 2.25 and raw["sample"] == "3" and samples == 0
+    assert statistic == ""
 
 
-def test_place_with_samples():
-    corner, conditions, raw, samples = datasheet.parse_where("slow_cold temp=-20 vdd=2.25, mean of 30 samples",
-                                                             CORNERS)
-    assert (corner, conditions, raw, samples) == ("slow_cold", {"temp": -20.0, "vdd": 2.25},
-                                                  {"temp": "-20", "vdd": "2.25"}, 30)
+@pytest.mark.parametrize("statistic", ["mean", "3sigma", "sigma"])
+def test_place_with_samples(statistic):
+    where = f"slow_cold temp=-20 vdd=2.25, {statistic} of 30 samples"
+    assert datasheet.parse_where(where, CORNERS) == ("slow_cold", {"temp": -20.0, "vdd": 2.25},
+                                                     {"temp": "-20", "vdd": "2.25"}, 30, statistic)
+
+
+def test_place_with_an_unknown_statistic_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.parse_where("slow_cold temp=-20 vdd=2.25, median of 30 samples", CORNERS)
 
 
 @pytest.mark.parametrize("where", ["typical", "tt band", "tt band=0,", ""])
