@@ -187,6 +187,12 @@ has there.
 doc/notes/ci_time.md gives the CPU time of every bench from that run and the
 shortenings that remain.
 
+CI on a clean clone of commit 8bd54dc, which adds the documents, the refitted
+model cards and a refactor of the model bench that writes the same decks,
+passed on 2026-12-20 with nothing else on the machine in 1985 s of wall time
+and 234 CPU minutes (13,916 s user, 108 s system) on 8 cores, with the same
+figures and verdicts. The sign-off of signoff/lo24.toml took 1792 s of it.
+
 ## 5 Files
 
 | Folder | Contents |

@@ -29,7 +29,10 @@ tests make up the rest of the 269 CPU minutes that .ci/run printed.
 | all | | 235 | 15683 | |
 
 That is 261 CPU minutes of ngspice against the aim of 180 for the whole of
-CI, and 2346 s of wall time against 30 minutes. The start-up bench alone is
+CI, and 2346 s of wall time against 30 minutes. A second CI run, on a clean
+clone of commit 8bd54dc with nothing else on the machine, took 1985 s and
+234 CPU minutes, so the CPU time of the same work moves by about 15% with the
+load on the machine. The start-up bench alone is
 77 minutes, and the model bench with its fault rerun 48.
 
 ## 2 Failure: two threads an ngspice run
