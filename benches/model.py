@@ -10,7 +10,6 @@
 # is simulated at all of them.
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lo24 import measure, tuning                            # noqa: E402
+from lo24 import loop_filter as lo24_loop_filter, measure, tuning  # noqa: E402
 from lo24.bench import BenchError, Conditions, run_ngspice_all, tank_inductance  # noqa: E402
 from lo24.waves import WaveformError, read_wrdata          # noqa: E402
 
@@ -49,7 +48,6 @@ R_DIV = 100.0
 # AC point at each awake transistor point and at the sleep operating point of
 # the wake-up, and the charge of a wake from the filter's capacitors before
 # enable and over the last nanosecond of the wake-up.
-LOOP_FILTER = ROOT / "benches/loop_filter.spice"
 PIN_HZ = 1e6
 V_WAKE = 1.25
 HELD_WINDOW = 1e-9
@@ -317,32 +315,12 @@ def wake_figures(path, vdd):
 # vtune pin
 # ==============================================================================
 
-def spice_number(word):
-    """Value of a SPICE number with its scale suffix, or None."""
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", word.lower())
-    if not match:
-        return None
-    return float(match.group(1)) * scales.get(match.group(2), 1.0)
-
-
-def loop_filter(path=LOOP_FILTER):
+def loop_filter(path=lo24_loop_filter.DECK):
     """Hold resistor, pin capacitor and zero branch of the loop filter deck."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: loop filter deck is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() in ("rhold", "cpin", "rzero", "czero"):
-            value = spice_number(words[3]) if len(words) > 3 else None
-            if value is None or value <= 0:
-                raise ModelError(f"{path}: cannot read the element line: {line.strip()}")
-            found[words[0].lower()] = value
-    missing = {"rhold", "cpin", "rzero", "czero"} - set(found)
-    if missing:
-        raise ModelError(f"{path}: no {', '.join(sorted(missing))}")
-    return found
+    try:
+        return lo24_loop_filter.elements(path)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from error
 
 
 def pin_capacitance(path, network, hertz=PIN_HZ):
@@ -353,7 +331,7 @@ def pin_capacitance(path, network, hertz=PIN_HZ):
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
     if len(lines) != 2 or len(lines[1]) != 3 or [word.lower() for word in lines[0]] != ["frequency", "v(vt)", "v(vt)"]:
         raise WaveformError(f"{path}: expected a header and one point of frequency, real and imaginary v(vt)")
-    values = [spice_number(word) for word in lines[1]]
+    values = [lo24_loop_filter.spice_number(word) for word in lines[1]]
     if None in values or not all(math.isfinite(value) for value in values):
         raise WaveformError(f"{path}: the AC point is garbled: {' '.join(lines[1])[:80]}")
     frequency, real, imaginary = values
@@ -373,16 +351,8 @@ def pin_capacitance(path, network, hertz=PIN_HZ):
 
 def held_charge(waves, network, t_enable, t_held=None):
     """Charge that a wake leaves on the loop filter's capacitors, from before enable to t_held."""
-    time = waves.time
-    t_held = time[-1] if t_held is None else t_held
-    if time[0] > 0 or t_enable <= time[0] or time[-1] < t_held or t_held - HELD_WINDOW < t_enable:
-        raise WaveformError(f"{waves.path}: the run does not cover the sleep and the held window")
-    charge = 0.0
-    for name, capacitor in (("v(vt)", "cpin"), ("v(xfilter.zero)", "czero")):
-        before = measure.time_average(time, waves[name], start=time[0], stop=t_enable)
-        after = measure.time_average(time, waves[name], start=t_held - HELD_WINDOW, stop=t_held)
-        charge += network[capacitor] * (after - before)
-    return charge
+    t_held = waves.time[-1] if t_held is None else t_held
+    return lo24_loop_filter.held(waves, network, t_enable, t_held, HELD_WINDOW)[1]
 
 
 def fit_pin(awake, asleep, charge):

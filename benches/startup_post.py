@@ -3,7 +3,6 @@
 # startup_post.py  Settling time and seed phase of the wake-up runs
 # ------------------------------------------------------------------------------
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lo24 import measure                           # noqa: E402
+from lo24 import loop_filter, measure              # noqa: E402
 from lo24.waves import WaveformError, read_wrdata  # noqa: E402
 
 T_ENABLE = 0.3e-9
@@ -39,7 +38,6 @@ GROWN_SHARE = 0.5
 # The held tuning node is read over the 1 ns before 40 ns after enable, which
 # averages out the ripple that the varactors put on the pin, against its mean
 # over the sleep before enable.
-LOOP_FILTER = Path(__file__).resolve().parent / "loop_filter.spice"
 T_HELD = 40e-9
 HELD_WINDOW = 1e-9
 
@@ -95,38 +93,16 @@ def seed_and_phase(waves, settled_tank_pp):
 # Held tuning node
 # ==============================================================================
 
-def filter_capacitors(path=LOOP_FILTER):
+def filter_capacitors(path=loop_filter.DECK):
     """Capacitance of the loop filter's pin and zero, in farads, from its deck."""
-    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    found = {}
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"{path}: loop filter deck is missing")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() in ("cpin", "czero"):
-            match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnu]?)", words[3].lower()) if len(words) > 3 else None
-            if not match:
-                raise measure.MeasureError(f"{path}: cannot read the capacitor line: {line.strip()}")
-            found[words[0].lower()] = float(match.group(1)) * units.get(match.group(2), 1.0)
-    if set(found) != {"cpin", "czero"} or min(found.values()) <= 0:
-        raise measure.MeasureError(f"{path}: cpin and czero are not both given")
-    return found["cpin"], found["czero"]
+    network = loop_filter.elements(path)
+    return network["cpin"], network["czero"]
 
 
 def held_shift(waves, capacitors):
     """Move of the loop filter's pin and the charge it stored, 40 ns after enable."""
-    time = waves.time
-    if time[0] > 0 or time[-1] < T_ENABLE + T_HELD:
-        raise WaveformError(f"{waves.path}: the run does not cover the sleep and 40 ns after enable")
     c_pin, c_zero = capacitors
-    moves = []
-    for name in ("v(vt)", "v(xfilter.zero)"):
-        before = measure.time_average(time, waves[name], start=0.0, stop=T_ENABLE)
-        held = measure.time_average(time, waves[name], start=T_ENABLE + T_HELD - HELD_WINDOW,
-                                    stop=T_ENABLE + T_HELD)
-        moves.append(held - before)
-    return moves[0], c_pin * moves[0] + c_zero * moves[1]
+    return loop_filter.held(waves, {"cpin": c_pin, "czero": c_zero}, T_ENABLE, T_ENABLE + T_HELD, HELD_WINDOW)
 
 
 # ==============================================================================
