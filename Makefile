@@ -65,13 +65,12 @@ build/layout/lo24_div%.spice: spice/lo24_div%.spice build/cells/lo24_latch%.spic
 	   cat build/cells/lo24_latch$*.spice; } >$@
 
 # signoff extract writes build/extracted/CELL.spice, from the cell's own
-# configuration. A failed merge leaves no netlist behind.
-$(STAGES:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds build/layout/%.spice signoff/%.toml
-	@rm -f $@ && signoff extract signoff/$*.toml $* >build/layout/$*/extract.log 2>&1 \
-	    || { tail -20 build/layout/$*/extract.log; echo "signoff extract failed on $*"; exit 1; }
-	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+# configuration, against the stage netlist or the xschem cell. A failed merge
+# leaves no netlist behind.
+$(STAGES:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.spice
+$(DRAWN:%=build/extracted/%.spice): build/extracted/%.spice: build/cells/%.spice
 
-$(DRAWN:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds build/cells/%.spice signoff/%.toml
+$(LAYOUTS:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds signoff/%.toml
 	@rm -f $@ && signoff extract signoff/$*.toml $* >build/layout/$*/extract.log 2>&1 \
 	    || { tail -20 build/layout/$*/extract.log; echo "signoff extract failed on $*"; exit 1; }
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
