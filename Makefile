@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist layout layout-png model model-cards example char records records-wakes records-curves test typical signoff pending check datasheet divider-window clean
+.PHONY: all netlist layout layout-png model model-cards example char records records-wakes records-curves test typical signoff pending check datasheet divider-window supply-ramp clean
 
 all: netlist
 
@@ -175,6 +175,11 @@ records-curves: netlist layout
 # about ten minutes on three cores
 divider-window: netlist layout
 	$(PYTHON) scripts/divider_window.py --cores 3
+
+# The whole LO from a vcc ramp at every corner, for the rise time of the vcc
+# rating, about 40 minutes on five cores
+supply-ramp: netlist layout
+	$(PYTHON) scripts/supply_ramp.py --cores 5
 
 # ==============================================================================
 # Datasheet

@@ -10,10 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lo24.bench import BenchError, Conditions, run_ngspice  # noqa: E402
-from lo24.measure import time_average                        # noqa: E402
-from lo24.netlist import NetlistError                       # noqa: E402
-from lo24.waves import WaveformError, read_wrdata           # noqa: E402
+from lo24.bench import BenchError, Conditions, run_ngspice         # noqa: E402
+from lo24.measure import MeasureError, oxide_stress, time_average  # noqa: E402
+from lo24.netlist import NetlistError                              # noqa: E402
+from lo24.waves import WaveformError, read_wrdata                  # noqa: E402
 
 HBT = ("npn13g2",)
 LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -81,11 +81,11 @@ def main():
         worst_off = max(worst_off, (dc_off, name))
 
     # lv oxide: gate against source, drain and bulk over the whole run
-    worst_oxide = (0.0, "")
-    for name, _, (drain, gate, source, bulk) in mos:
-        for other in (drain, source, bulk):
-            peak = float(np.max(np.abs(volts(gate) - volts(other))))
-            worst_oxide = max(worst_oxide, (peak, name))
+    try:
+        oxide, oxide_device = oxide_stress(volts, mos)
+    except MeasureError as error:
+        fail(str(error))
+    worst_oxide = (float(oxide.max()), oxide_device)
 
     print(f"vce_on_max_v = {worst_on[0]:.4f}")
     print(f"vce_off_max_v = {worst_off[0]:.4f}")

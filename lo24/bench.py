@@ -23,13 +23,13 @@ HEAD = """* {title}
 .include {root}/benches/loop_filter.spice
 
 * supplies of the LO, its reference and the loads
-vcc     vcc      0 {vdd}
-vref    vrefsup  0 {vdd}
+vcc     vcc      0 {supply}
+vref    vrefsup  0 {supply}
 iref    vrefsup  iref 100u
 rref    vrefsup  iref 10meg
-vpll    vccpll   0 {vdd}
-vpllq   vccpllq  0 {vdd}
-vlo     vcclo    0 {vdd}
+vpll    vccpll   0 {supply}
+vpllq   vccpllq  0 {supply}
+vlo     vcclo    0 {supply}
 
 * controls through 1 kOhm, vtune through the PLL loop filter
 venable en_src   0 {enable}
@@ -74,11 +74,16 @@ class Conditions:
         except (KeyError, ValueError) as error:
             raise BenchError(f"signoff environment incomplete: {error}") from error
 
-    def head(self, title, enable=None, band=None, vtune=None, quiet_tune=False):
-        """Deck head; quiet_tune makes the loop filter's resistors noiseless."""
+    def head(self, title, enable=None, band=None, vtune=None, quiet_tune=False, supply=None):
+        """Deck head; quiet_tune makes the loop filter's resistors noiseless.
+
+        supply is the source of every rail, vdd when not given. Enable and a
+        band of 1 follow it through their resistors unless enable is given.
+        """
         band = self.band if band is None else band
-        return HEAD.format(title=title, header=self.header, netlist=self.netlist, root=ROOT, vdd=self.vdd,
-                           enable=enable or self.vdd, band_volts=band * self.vdd,
+        supply = self.vdd if supply is None else supply
+        return HEAD.format(title=title, header=self.header, netlist=self.netlist, root=ROOT, supply=supply,
+                           enable=enable or supply, band_volts=supply if band else 0,
                            vtune=self.vtune if vtune is None else vtune, tune_noisy=0 if quiet_tune else 1)
 
     def devices(self, models):

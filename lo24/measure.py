@@ -300,3 +300,27 @@ def lowest(time, values, start=None):
     if not values:
         raise MeasureError("no waveform given")
     return min(float(_window(time, value, start, None)[1].min()) for value in values)
+
+
+# ==============================================================================
+# Device stress
+# ==============================================================================
+
+def oxide_stress(volts, devices):
+    """Largest gate voltage against drain, source or bulk at each time point.
+
+    volts gives the waveform of a node, and each device is (name, model,
+    (drain, gate, source, bulk)). Returns that envelope and the device that
+    reaches its peak.
+    """
+    envelope, worst = None, (-1.0, "")
+    for name, _, (drain, gate, source, bulk) in devices:
+        for other in (drain, source, bulk):
+            stress = np.abs(np.asarray(volts(gate), float) - np.asarray(volts(other), float))
+            if not np.all(np.isfinite(stress)):
+                raise MeasureError(f"{name}: a terminal voltage is not finite")
+            envelope = stress if envelope is None else np.maximum(envelope, stress)
+            worst = max(worst, (float(stress.max()), name))
+    if envelope is None:
+        raise MeasureError("no MOS device given")
+    return envelope, worst[1]
