@@ -20,9 +20,12 @@ LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Every rail rises linearly from 0 V with no initial condition. The rail then
 # stays at vdd for AFTER, which holds the start-up overshoot, and the settled
-# figures come from the last FINAL of the run.
+# figures come from the last FINAL of the run. The reference current rises
+# with its rail, because 100 uA forced into the unpowered LO leaves no
+# operating point at slow_cold.
 AFTER = 15e-9
 FINAL = 2e-9
+REFERENCE = "100u"
 
 # A peak in the last third of the steady rail means the run was too short
 LATE_SHARE = 2 / 3
@@ -71,7 +74,8 @@ def main():
     saves = " ".join(f"v({node})" for node in nodes)
     t_stop = rise + AFTER
     supply = f"pwl(0 0 {rise:.6g} {conditions.vdd})"
-    deck = conditions.head("lv oxide of the whole LO from a vcc ramp", supply=supply) \
+    reference = f"pwl(0 0 {rise:.6g} {REFERENCE})"
+    deck = conditions.head("lv oxide of the whole LO from a vcc ramp", supply=supply, reference=reference) \
         + RUN.format(saves=saves, t_stop=f"{t_stop:.6g}")
     try:
         run_ngspice(conditions.folder, "supply_ramp", deck)

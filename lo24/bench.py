@@ -25,7 +25,7 @@ HEAD = """* {title}
 * supplies of the LO, its reference and the loads
 vcc     vcc      0 {supply}
 vref    vrefsup  0 {supply}
-iref    vrefsup  iref 100u
+iref    vrefsup  iref {reference}
 rref    vrefsup  iref 10meg
 vpll    vccpll   0 {supply}
 vpllq   vccpllq  0 {supply}
@@ -74,15 +74,17 @@ class Conditions:
         except (KeyError, ValueError) as error:
             raise BenchError(f"signoff environment incomplete: {error}") from error
 
-    def head(self, title, enable=None, band=None, vtune=None, quiet_tune=False, supply=None):
+    def head(self, title, enable=None, band=None, vtune=None, quiet_tune=False, supply=None, reference="100u"):
         """Deck head; quiet_tune makes the loop filter's resistors noiseless.
 
         supply is the source of every rail, vdd when not given. Enable and a
         band of 1 follow it through their resistors unless enable is given.
+        reference is the current source into iref.
         """
         band = self.band if band is None else band
         supply = self.vdd if supply is None else supply
         return HEAD.format(title=title, header=self.header, netlist=self.netlist, root=ROOT, supply=supply,
+                           reference=reference,
                            enable=enable or supply, band_volts=supply if band else 0,
                            vtune=self.vtune if vtune is None else vtune, tune_noisy=0 if quiet_tune else 1)
 

@@ -198,3 +198,36 @@ def test_undriven_free_running_chain_is_not_divided():
     assert measure.divides(waves.time, loaded, divided, 4)
     with pytest.raises(MeasureError):
         measure.source_division(waves.time, source, divided, 4)
+
+
+# ==============================================================================
+# Oxide stress
+# ==============================================================================
+
+def oxide_nodes():
+    time = np.linspace(0, 1e-9, 5)
+    nodes = {"gate": np.array([0.0, 0.8, 1.4, 0.9, 0.9]), "drain": np.array([0.0, 0.0, 0.3, 0.0, 0.0]),
+             "source": np.zeros(5), "bulk": np.array([0.0, -0.2, 0.0, 0.0, 0.0]), "other": np.full(5, 0.5)}
+    return time, lambda node: np.zeros_like(time) if node == "0" else nodes[node]
+
+
+def test_oxide_envelope_takes_every_terminal_and_device():
+    _, volts = oxide_nodes()
+    devices = [("xm1", "sg13_lv_nmos", ("drain", "gate", "source", "bulk")),
+               ("xm2", "sg13_lv_nmos", ("0", "other", "0", "0"))]
+    envelope, worst = measure.oxide_stress(volts, devices)
+    assert envelope == pytest.approx([0.5, 1.0, 1.4, 0.9, 0.9])
+    assert worst == "xm1"
+
+
+def test_oxide_envelope_needs_a_device():
+    _, volts = oxide_nodes()
+    with pytest.raises(MeasureError):
+        measure.oxide_stress(volts, [])
+
+
+def test_oxide_envelope_refuses_a_value_that_is_not_finite():
+    _, volts = oxide_nodes()
+    broken = lambda node: np.full(5, np.nan) if node == "bulk" else volts(node)  # noqa: E731
+    with pytest.raises(MeasureError):
+        measure.oxide_stress(broken, [("xm1", "sg13_lv_nmos", ("drain", "gate", "source", "bulk"))])
