@@ -10,10 +10,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lo24.bench import BenchError, Conditions, run_ngspice         # noqa: E402
-from lo24.measure import MeasureError, oxide_stress, time_average  # noqa: E402
-from lo24.netlist import NetlistError                              # noqa: E402
-from lo24.waves import WaveformError, read_wrdata                  # noqa: E402
+from lo24.bench import BenchError, Conditions, run_ngspice, transient  # noqa: E402
+from lo24.measure import MeasureError, oxide_stress, time_average      # noqa: E402
+from lo24.netlist import NetlistError                                  # noqa: E402
+from lo24.waves import WaveformError, read_wrdata                      # noqa: E402
 
 HBT = ("npn13g2",)
 LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -21,20 +21,6 @@ LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Enable low, a rising edge, the LO running, a falling edge and the ring-down
 T_RISE, T_FALL, T_STOP = 1e-9, 9e-9, 11e-9
 ON_WINDOW = (6e-9, 9e-9)
-
-RUN = """
-.options method=gear maxord=2
-.save {saves}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {t_stop}
-wrdata stress.txt {saves}
-.endc
-.end
-"""
 
 
 def fail(text):
@@ -55,7 +41,7 @@ def main():
     saves = " ".join(f"v({node})" for node in nodes)
     vdd, folder = conditions.vdd, conditions.folder
     enable = f"pwl(0 0 {T_RISE} 0 {T_RISE + 50e-12} {vdd} {T_FALL} {vdd} {T_FALL + 50e-12} 0)"
-    deck = conditions.head("stress of the whole LO", enable=enable) + RUN.format(saves=saves, t_stop=T_STOP)
+    deck = conditions.head("stress of the whole LO", enable=enable) + transient("stress", saves, T_STOP)
     try:
         run_ngspice(folder, "stress", deck)
         waves = read_wrdata(folder / "stress.txt")

@@ -11,10 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lo24.bench import BenchError, Conditions, run_ngspice          # noqa: E402
-from lo24.measure import MeasureError, cycle_swings, oxide_stress   # noqa: E402
-from lo24.netlist import NetlistError                               # noqa: E402
-from lo24.waves import WaveformError, read_wrdata                   # noqa: E402
+from lo24.bench import BenchError, Conditions, run_ngspice, transient  # noqa: E402
+from lo24.measure import MeasureError, cycle_swings, oxide_stress      # noqa: E402
+from lo24.netlist import NetlistError                                  # noqa: E402
+from lo24.waves import WaveformError, read_wrdata                      # noqa: E402
 
 LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -29,20 +29,6 @@ REFERENCE = "100u"
 
 # A peak in the last third of the steady rail means the run was too short
 LATE_SHARE = 2 / 3
-
-RUN = """
-.options method=gear maxord=2
-.save {saves}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 1p {t_stop}
-wrdata supply_ramp.txt {saves}
-.endc
-.end
-"""
 
 
 def fail(text):
@@ -76,7 +62,7 @@ def main():
     supply = f"pwl(0 0 {rise:.6g} {conditions.vdd})"
     reference = f"pwl(0 0 {rise:.6g} {REFERENCE})"
     deck = conditions.head("lv oxide of the whole LO from a vcc ramp", supply=supply, reference=reference) \
-        + RUN.format(saves=saves, t_stop=f"{t_stop:.6g}")
+        + transient("supply_ramp", saves, f"{t_stop:.6g}")
     try:
         run_ngspice(conditions.folder, "supply_ramp", deck)
         waves = read_wrdata(conditions.folder / "supply_ramp.txt")

@@ -46,6 +46,22 @@ xload  vcclo   0 vco_p  vco_n  lo_input
 """
 
 
+# Transient of a command bench, written to NAME.txt with every saved vector
+TRANSIENT = """
+.options method=gear maxord=2
+.save {saves}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {t_stop}
+wrdata {name}.txt {saves}
+.endc
+.end
+"""
+
+
 class BenchError(Exception):
     pass
 
@@ -116,3 +132,27 @@ def run_ngspice_all(folder, decks):
     if failed:
         raise BenchError(f"ngspice failed in {', '.join(failed)}; see their logs")
     return printed
+
+
+def transient(name, saves, t_stop):
+    """Deck tail of a 1 ps Gear transient that writes the saved vectors to NAME.txt."""
+    return TRANSIENT.format(name=name, saves=saves, t_stop=t_stop)
+
+
+def printed(path, names):
+    """Figures that a bench printed as 'name = number' lines; each name must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: log is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise BenchError(f"{path}: {words[0]} is {words[2][:40]!r}, not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)} printed")
+    return found

@@ -25,8 +25,9 @@ from matplotlib.patches import Patch  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lo24 import tuning                            # noqa: E402
-from lo24.waves import WaveformError, read_wrdata  # noqa: E402
+from lo24 import tuning                                        # noqa: E402
+from lo24.bench import BenchError, printed as printed_figures  # noqa: E402
+from lo24.waves import WaveformError, read_wrdata              # noqa: E402
 
 DEFAULT_RUN    = "build/signoff/lo24"
 DEFAULT_CONFIG = "signoff/lo24.toml"
@@ -193,21 +194,10 @@ def read_values(path, corners):
 
 def printed(path, names):
     """Figures that a bench printed as 'name = number' lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: log is missing")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in names:
-            try:
-                found[words[0]] = float(words[2])
-            except ValueError:
-                raise DatasheetError(f"{path}: {words[0]} is {words[2][:40]!r}, not a number") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise DatasheetError(f"{path}: no {', '.join(missing)} printed")
-    return found
+    try:
+        return printed_figures(path, names)
+    except BenchError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def spice_number(text):

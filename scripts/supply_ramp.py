@@ -3,7 +3,6 @@
 # supply_ramp.py  Rise time of the vcc rating from ramp runs
 # ------------------------------------------------------------------------------
 import argparse
-import re
 import subprocess
 import sys
 import tomllib
@@ -11,6 +10,9 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lo24.bench import BenchError, printed  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 RISES_NS = [20, 25, 30, 40, 60]
@@ -19,7 +21,6 @@ BAND = 0
 VTUNE = 2.0
 LIMITS = ROOT / "signoff/lo24.limits.toml"
 FIGURES = ("rise_ns", "oxide_max_v", "oxide_peak_ns", "oxide_final_v", "tank_swing_max_v", "tank_swing_final_v")
-PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 class RampError(Exception):
@@ -53,18 +54,10 @@ def sweep(out, cores):
 
 def read_run(path):
     """Figures that one run of the bench printed."""
-    figures = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = PRINTED.match(line)
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise RampError(f"{path}: {match[1]} is not a number") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise RampError(f"{path}: no {', '.join(missing)}")
-    return figures
+    try:
+        return printed(path, FIGURES)
+    except BenchError as error:
+        raise RampError(str(error)) from None
 
 
 def read_corner(folder, corner):
