@@ -177,9 +177,11 @@ divider-window: netlist layout
 	$(PYTHON) scripts/divider_window.py --cores 3
 
 # The whole LO from a vcc ramp at every corner, for the rise time of the vcc
-# rating, about 40 minutes on five cores
+# rating, one ngspice run a ramp time
+RAMP_CORES ?= 8
+
 supply-ramp: netlist layout
-	$(PYTHON) scripts/supply_ramp.py --cores 5
+	$(PYTHON) scripts/supply_ramp.py --cores $(RAMP_CORES)
 
 # ==============================================================================
 # Datasheet

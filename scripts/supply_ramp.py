@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from lo24.bench import BenchError, printed  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-RISES_NS = [20, 25, 30, 40, 60]
+RISES_NS = [10, 20, 25, 30, 35, 40, 50, 60]
 VDD = 2.75
 BAND = 0
 VTUNE = 2.0
@@ -124,6 +124,11 @@ def report(results, limit, rating, path, run):
         failing = [corner for corner in CORNERS if results[corner][shorter]["oxide_max_v"] > limit]
         lines.append(f"A ramp of {rating} ns or longer holds lv_oxide at every corner, and a ramp of {shorter} ns "
                      f"fails it at {', '.join(failing)}.")
+        again = [rise for rise in RISES_NS if rise < shorter
+                 and all(results[corner][rise]["oxide_max_v"] <= limit for corner in CORNERS)]
+        if again:
+            lines.append(f"The shorter ramp of {' and '.join(f'{rise} ns' for rise in again)} holds at every corner "
+                         "again, so the peak does not fall steadily with the ramp time.")
     path.write_text("\n".join(lines) + "\n")
 
 

@@ -50,7 +50,7 @@ def test_corner_reads_every_ramp(tmp_path):
 
 def test_corner_missing_a_ramp_fails(tmp_path):
     write_corner(tmp_path, {rise: 1.1 for rise in ramp.RISES_NS[1:]})
-    with pytest.raises(ramp.RampError, match="no run of 20 ns"):
+    with pytest.raises(ramp.RampError, match=f"no run of {ramp.RISES_NS[0]} ns"):
         ramp.read_corner(tmp_path, "tt")
 
 
@@ -69,24 +69,39 @@ def test_rating_is_the_shortest_ramp_holding_everywhere():
 
 
 def test_rating_needs_every_longer_ramp_to_hold():
-    # 25 ns holds but 30 ns does not, so only 40 ns and longer are rated
+    # 25 ns holds but 30 ns does not, so only 35 ns and longer are rated
     found = results(lambda corner, rise: 1.35 if rise in (20, 30) else 1.2)
-    assert ramp.shortest_rise(found, LIMIT) == 40
+    assert ramp.shortest_rise(found, LIMIT) == 35
 
 
 def test_no_rating_when_the_longest_ramp_fails():
     assert ramp.shortest_rise(results(lambda corner, rise: 1.31), LIMIT) is None
 
 
+def flat_results(oxide=1.2):
+    return {corner: {rise: {name: 1.0 for name in ramp.FIGURES} | {"oxide_max_v": oxide} for rise in ramp.RISES_NS}
+            for corner in ramp.CORNERS}
+
+
 def test_report_names_the_failing_corner(tmp_path):
-    found = {corner: {rise: {name: 1.0 for name in ramp.FIGURES} | {"oxide_max_v": 1.2} for rise in ramp.RISES_NS}
-             for corner in ramp.CORNERS}
-    found["slow_cold"][25]["oxide_max_v"] = 1.32
-    found["slow_cold"][20]["oxide_max_v"] = 1.35
+    found = flat_results()
+    for rise in (10, 20, 25):
+        found["slow_cold"][rise]["oxide_max_v"] = 1.32
     ramp.report(found, LIMIT, 30, tmp_path / "ramp.md", "today")
     text = (tmp_path / "ramp.md").read_text()
     assert "A ramp of 30 ns or longer holds lv_oxide at every corner, and a ramp of 25 ns fails it at slow_cold." in text
-    assert "| slow_cold | 1.350 | 1.320 | 1.200 | 1.200 | 1.200 |" in text
+    assert "| slow_cold | 1.320 | 1.320 | 1.320 | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 |" in text
+    assert "holds at every corner again" not in text
+
+
+def test_report_says_when_a_shorter_ramp_holds_again(tmp_path):
+    found = flat_results()
+    found["slow_cold"][25]["oxide_max_v"] = 1.31
+    found["tt"][10]["oxide_max_v"] = 1.4
+    ramp.report(found, LIMIT, ramp.shortest_rise(found, LIMIT), tmp_path / "ramp.md", "today")
+    text = (tmp_path / "ramp.md").read_text()
+    assert "a ramp of 25 ns fails it at slow_cold" in text
+    assert "The shorter ramp of 20 ns holds at every corner again" in text
 
 
 def test_oxide_limit_is_the_locked_row():
