@@ -451,6 +451,12 @@ table keeps both in the form of section 1.
        extractions and the new rows, CI on 3ed16d1 still took 2346 s and
        269 CPU minutes, so the finding stays open (doc/notes/ci_time.md).
      - .ci/run prints wall and CPU time; signoff/pending (ci_time)
+   * - IR9
+     - The stress bench held vcc steady, but a 25 ns ramp to 2.75 V put
+       1.313 V on the varactor gates at slow_cold.
+     - moderate
+     - vcc is rated to rise in 30 ns or more.
+     - make supply-ramp, outside CI
    * - PR1
      - Deep sleep at fast_hot and 2.75 V: with iref off, vbn falls to about
        0.53 V and the tails, sinks and driver tails hold about 2.0 V Vce.

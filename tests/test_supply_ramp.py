@@ -83,25 +83,29 @@ def flat_results(oxide=1.2):
             for corner in ramp.CORNERS}
 
 
-def test_report_names_the_failing_corner(tmp_path):
+def test_verdict_names_the_failing_corner(tmp_path):
     found = flat_results()
     for rise in (10, 20, 25):
         found["slow_cold"][rise]["oxide_max_v"] = 1.32
-    ramp.report(found, LIMIT, 30, tmp_path / "ramp.md", "today")
-    text = (tmp_path / "ramp.md").read_text()
-    assert "A ramp of 30 ns or longer holds lv_oxide at every corner, and a ramp of 25 ns fails it at slow_cold." in text
-    assert "| slow_cold | 1.320 | 1.320 | 1.320 | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 |" in text
-    assert "holds at every corner again" not in text
+    text = ramp.verdict(found, LIMIT, 30)
+    assert text == "A ramp of 30 ns or longer holds lv_oxide at every corner, and a ramp of 25 ns fails it at slow_cold."
+    ramp.report(found, LIMIT, 30, tmp_path / "ramp.md", "today", ["lo24_div1"])
+    report = (tmp_path / "ramp.md").read_text()
+    assert "| slow_cold | 1.320 | 1.320 | 1.320 | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 |" in report
+    assert "lo24_div1 simulated as extracted layout" in " ".join(report.split())
 
 
-def test_report_says_when_a_shorter_ramp_holds_again(tmp_path):
+def test_verdict_says_when_a_shorter_ramp_holds_again():
     found = flat_results()
     found["slow_cold"][25]["oxide_max_v"] = 1.31
     found["tt"][10]["oxide_max_v"] = 1.4
-    ramp.report(found, LIMIT, ramp.shortest_rise(found, LIMIT), tmp_path / "ramp.md", "today")
-    text = (tmp_path / "ramp.md").read_text()
-    assert "a ramp of 25 ns fails it at slow_cold" in text
-    assert "The shorter ramp of 20 ns holds at every corner again" in text
+    text = ramp.verdict(found, LIMIT, ramp.shortest_rise(found, LIMIT))
+    assert text.startswith("A ramp of 30 ns or longer holds lv_oxide at every corner, and a ramp of 25 ns fails it at "
+                           "slow_cold. The shorter ramp of 20 ns holds at every corner again")
+
+
+def test_verdict_without_a_rating():
+    assert ramp.verdict(flat_results(1.4), LIMIT, None) == "No ramp time of this grid holds lv_oxide at every corner."
 
 
 def test_oxide_limit_is_the_locked_row():
@@ -151,3 +155,17 @@ def test_head_keeps_steady_rails_by_default(tmp_path):
     text = Conditions(environment(tmp_path)).head("steady")
     assert "vcc     vcc      0 2.75" in text and "vband   band_src 0 0\n" in text
     assert "venable en_src   0 2.75" in text and "iref    vrefsup  iref 100u\n" in text
+
+
+def test_verdict_lists_several_shorter_ramps_that_hold():
+    found = flat_results()
+    found["slow_cold"][25]["oxide_max_v"] = 1.31
+    assert ramp.verdict(found, LIMIT, 30).endswith(
+        "The shorter ramps of 10 and 20 ns hold at every corner again, so the peak does not fall steadily with "
+        "the ramp time.")
+
+
+def test_paragraph_keeps_a_number_with_its_unit():
+    text = ramp.paragraph("word " * 14 + "a ramp of 25 ns and 1.3 V")
+    assert all(not line.endswith((" 25", " 1.3")) for line in text.splitlines())
+    assert " ".join(text.split()) == " ".join(("word " * 14 + "a ramp of 25 ns and 1.3 V").split())

@@ -158,6 +158,7 @@ The other targets are listed below.
 | make example | netlists and runs xschem/lo24_example.sch, the transistor and the model views side by side | 2.2 minutes, one core |
 | make records | the model records of doc/records.md: 1,000 duty-cycled wakes and the full tuning curves at every corner | 7.6 minutes |
 | make divider-window | the input window of the extracted first divider stage, doc/divider_window.md | 10.3 minutes on three cores |
+| make supply-ramp | the whole LO from a vcc ramp of 10 to 60 ns at every corner, doc/supply_ramp.md, for the rise time of the vcc rating | 34 minutes on eight cores |
 | make datasheet RUN=folder | the plots and tables of doc/datasheet.md from a whole sign-off run (default build/signoff/lo24) | seconds |
 | make char | fT against collector current of one npn13G2 emitter, from which the latches are sized | not timed |
 
@@ -206,4 +207,4 @@ figures and verdicts. The sign-off of signoff/lo24.toml took 1792 s of it.
 | tests/ | tests of the measurement code; tests/cases/ holds own inputs, tests/faults/ the planted faults |
 | signoff/ | sign-off configurations, locked limits, open list |
 | doc/ | datasheet, records, design review table, design notes and pictures |
-| scripts/ | device characterisation, the typical run, the records and the datasheet plots |
+| scripts/ | device characterisation, the typical run, the records, the supply ramp record and the datasheet plots |
