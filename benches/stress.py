@@ -10,13 +10,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lo24.bench import BenchError, Conditions, run_ngspice, transient  # noqa: E402
-from lo24.measure import MeasureError, oxide_stress, time_average      # noqa: E402
-from lo24.netlist import NetlistError                                  # noqa: E402
-from lo24.waves import WaveformError, read_wrdata                      # noqa: E402
+from lo24.bench import LV_MOS, BenchError, Conditions, run_ngspice, transient  # noqa: E402
+from lo24.measure import MeasureError, oxide_stress, time_average              # noqa: E402
+from lo24.netlist import NetlistError                                          # noqa: E402
+from lo24.waves import WaveformError, read_wrdata                              # noqa: E402
 
 HBT = ("npn13g2",)
-LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Enable low, a rising edge, the LO running, a falling edge and the ring-down
 T_RISE, T_FALL, T_STOP = 1e-9, 9e-9, 11e-9

@@ -11,12 +11,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lo24.bench import BenchError, Conditions, run_ngspice, transient  # noqa: E402
-from lo24.measure import MeasureError, cycle_swings, oxide_stress      # noqa: E402
-from lo24.netlist import NetlistError                                  # noqa: E402
-from lo24.waves import WaveformError, read_wrdata                      # noqa: E402
-
-LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+from lo24.bench import LV_MOS, REFERENCE, BenchError, Conditions, run_ngspice, transient  # noqa: E402
+from lo24.measure import MeasureError, cycle_swings, oxide_stress                         # noqa: E402
+from lo24.netlist import NetlistError                                                     # noqa: E402
+from lo24.waves import WaveformError, read_wrdata                                         # noqa: E402
 
 # Every rail rises linearly from 0 V with no initial condition. The rail then
 # stays at vdd for AFTER, which holds the start-up overshoot, and the settled
@@ -25,7 +23,6 @@ LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # operating point at slow_cold.
 AFTER = 15e-9
 FINAL = 2e-9
-REFERENCE = "100u"
 
 # A peak in the last third of the steady rail means the run was too short
 LATE_SHARE = 2 / 3

@@ -46,6 +46,12 @@ xload  vcclo   0 vco_p  vco_n  lo_input
 """
 
 
+# Thin-oxide devices, whose gate voltage row lv_oxide bounds
+LV_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# Bench reference into iref
+REFERENCE = "100u"
+
 # Transient of a command bench, written to NAME.txt with every saved vector
 TRANSIENT = """
 .options method=gear maxord=2
@@ -90,7 +96,7 @@ class Conditions:
         except (KeyError, ValueError) as error:
             raise BenchError(f"signoff environment incomplete: {error}") from error
 
-    def head(self, title, enable=None, band=None, vtune=None, quiet_tune=False, supply=None, reference="100u"):
+    def head(self, title, enable=None, band=None, vtune=None, quiet_tune=False, supply=None, reference=REFERENCE):
         """Deck head; quiet_tune makes the loop filter's resistors noiseless.
 
         supply is the source of every rail, vdd when not given. Enable and a
