@@ -211,10 +211,11 @@ def oxide_nodes():
     return time, lambda node: np.zeros_like(time) if node == "0" else nodes[node]
 
 
-def test_oxide_envelope_takes_every_terminal_and_device():
+@pytest.mark.parametrize("order", [1, -1])
+def test_oxide_envelope_takes_every_terminal_and_device(order):
     _, volts = oxide_nodes()
     devices = [("xm1", "sg13_lv_nmos", ("drain", "gate", "source", "bulk")),
-               ("xm2", "sg13_lv_nmos", ("0", "other", "0", "0"))]
+               ("xm2", "sg13_lv_nmos", ("0", "other", "0", "0"))][::order]
     envelope, worst = measure.oxide_stress(volts, devices)
     assert envelope == pytest.approx([0.5, 1.0, 1.4, 0.9, 0.9])
     assert worst == "xm1"
